@@ -1,0 +1,3 @@
+* latch: stub, to be designed
+.subckt latch vdd vss clkb inp inn bit
+.ends latch

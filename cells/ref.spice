@@ -1,0 +1,3 @@
+* ref: stub, to be designed
+.subckt ref vdd vss pb pc
+.ends ref
