@@ -1,3 +1,125 @@
-* dac: stub, to be designed
+* dac: 8-bit binary-weighted differential trim current DAC (Chalbit, sg13_lv)
+*
+* Ports: vdd vss idac c0..c7 tp tn
+*   idac   the bias SINKS idac (tracking law, about 0.5 uA at tt) out of the PMOS master diode MMAST;
+*   c0..c7 trim code pins (c7 = MSB), full-swing CMOS levels;
+*   tp, tn outputs: currents flow OUT of the DAC INTO the ring's stage-0 (tp) and stage-1 (tn)
+*          NMOS-starver master diodes (quiet DC nodes, a few hundred mV).
+*
+* Function: every unit source is a PMOS mirror of MMAST. Bit k has 2^k units (ONE instance with
+* m = 2^k, so the kit's 1/sqrt(m) mismatch scaling gives that bit's total the right spread; never one
+* instance across bits). Bit k's units go to tp when ck = 1 and to tn when ck = 0, so
+*   I(tp) - I(tn) = (2c - 255)*I_u,   I(tp) + I(tn) = 255*I_u,   LSB = 2*I_u,
+* zero tilt at mid-code, higher code => more current into tp => more ones. Both halves come from the
+* one current idac, so both follow its temperature law; both sides see the same switches, junctions
+* and wire, so capacitance and leakage are equal on tp and tn.
+*
+* THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; MMAST is the same device
+* with m = NMAST = 500, so I_u = idac/500 (1.0 nA at idac = 0.5 uA: LSB 2 nA, 0.255 uA into the ring
+* in all). This is a provisional first cut: the final LSB comes from the ring's noise and mismatch
+* runs (LSB <= sigma_noise/6 at tt, <= sigma_noise/5 at every corner and temperature; full scale
+* covers +/-4 sigma_mm); change NMAST (or idac) to set it. Same geometry for master and units, so the
+* ratio is a pure device count and does not move with temperature or process.
+*
+* Sizes:
+*   units   W=1u L=20u: 20 um2 a unit, sigma_VT = 2.2 mV.um/sqrt(20 um2) = 0.49 mV; at 1 nA
+*           (IC ~ 0.2, gm/I ~ 25 /V) sigma(I_u)/I_u ~ 1.3 %; the 127/128 carry step then has a
+*           mismatch spread of sqrt(255)*1.3 % ~ 0.2 LSB (estimate, not simulated here).
+*           Long L also gives the unit an output resistance far above what the nA tilt needs, so
+*           no cascode: tp and tn sit at matched master-diode voltages, and the unit's drain moves
+*           only by their difference (a few mV) when its bit toggles.
+*   switches NMOS W=0.2u L=0.13u (minimum gate area), bulk at vss, gates driven rail to rail.
+*           tp, tn and the bit nodes sit at 0.2-0.35 V, so an OFF NMOS (gate 0 V) sees only
+*           ~0.2 V across its gate and its junctions: at fast (ff, 1.32 V, 85 C) the whole off side
+*           leaks ~2.5 pA (LSB/800). PMOS switches were tried first and leaked 86 pA there (gate-
+*           drain tunnelling and gate-edge junction current with ~1.1 V across the off gate); larger
+*           NMOS switches lose the tilt to on-state gate tunnelling (W=1u L=0.5u reversed the MSB
+*           step at fast), so minimum area it is. On (gate vdd) it passes up to 128 nA with
+*           V_GS >= 0.7 V at slow. One pair per bit, tp and tn alike, so both sides carry the same
+*           junctions.
+*   code inverters W=0.3u/0.6u L=0.3u: two per bit (complement and a buffer of the same size), so
+*           both switch gates are driven alike; L=0.3u cuts their static leakage; no static
+*           current with the pins at the rails.
+
 .subckt dac vdd vss idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn
+
+* master diode: NMAST = 500 units (sets I_u = idac/500)
+XMMAST idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=500 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwpg idac vss 20f   $ wire-load estimate: gate line along 255 units
+
+* unit sources, one instance per bit, m = 2^k, drain node sk (the bit's switch pair source)
+XMU0 s0 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU1 s1 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=2   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 s2 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=4   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3 s3 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=8   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4 s4 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5 s5 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=32  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6 s6 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=64  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wire-load estimates on the bit nodes (grow with the bit's unit count)
+Cws0 s0 vss 1f
+Cws1 s1 vss 1f
+Cws2 s2 vss 1.5f
+Cws3 s3 vss 2f
+Cws4 s4 vss 3f
+Cws5 s5 vss 5f
+Cws6 s6 vss 9f
+Cws7 s7 vss 17f
+
+* steering (NMOS, bulk at vss): bit k to tp through XSPk (gate ckd_k, high when ck = 1), to tn
+* through XSNk (gate ckb_k, high when ck = 0)
+XSP0 tp ckd0 s0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN0 tn ckb0 s0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP1 tp ckd1 s1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN1 tn ckb1 s1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP2 tp ckd2 s2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN2 tn ckb2 s2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP3 tp ckd3 s3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN3 tn ckb3 s3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP4 tp ckd4 s4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN4 tn ckb4 s4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP5 tp ckd5 s5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN5 tn ckb5 s5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP6 tp ckd6 s6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN6 tn ckb6 s6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSP7 tp ckd7 s7 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XSN7 tn ckb7 s7 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* wire-load estimates on the outputs inside the DAC (equal on both sides)
+Cwtp tp vss 10f
+Cwtn tn vss 10f
+
+* code inverters: ckb_k = NOT ck (complement), ckd_k = NOT ckb_k (buffered ck), same size
+XIB0N ckb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB0P ckb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID0N ckd0 ckb0 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID0P ckd0 ckb0 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB1N ckb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB1P ckb1 c1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID1N ckd1 ckb1 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID1P ckd1 ckb1 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB2N ckb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB2P ckb2 c2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID2N ckd2 ckb2 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID2P ckd2 ckb2 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB3N ckb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB3P ckb3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID3N ckd3 ckb3 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID3P ckd3 ckb3 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB4N ckb4 c4 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB4P ckb4 c4 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID4N ckd4 ckb4 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID4P ckd4 ckb4 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB5N ckb5 c5 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB5P ckb5 c5 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID5N ckd5 ckb5 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID5P ckd5 ckb5 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB6N ckb6 c6 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB6P ckb6 c6 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID6N ckd6 ckb6 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID6P ckd6 ckb6 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIB7N ckb7 c7 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIB7P ckb7 c7 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XID7N ckd7 ckb7 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XID7P ckd7 ckb7 vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 .ends dac

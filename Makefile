@@ -1,0 +1,42 @@
+# Chalbit: trimmed bistable-ring entropy source on IHP SG13G2.
+#   make demo    the whole macro at typical: 16 releases, bits and supply current
+#   make check   what CI runs: build, the measurement scripts' tests, then `signoff run` on
+#                every configuration in signoff/ (only SIGNOFF PASS is signed off)
+# Longer runs whose results are recorded under docs/runs/ (failures too):
+#   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
+#   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
+
+PYTHON  ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test signoff check demo rho tracking clean
+
+all: build
+
+# The blocks are hand-written SPICE read as they are; nothing is compiled yet.
+build:
+	@echo "build: SPICE sources need no compilation"
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || exit $$?; \
+	done
+
+check: build test signoff
+
+demo:
+	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
+
+rho:
+	$(SIGNOFF) sim signoff/chalbit.toml balance --corner tt --samples 20 | tee build/rho_tt.log
+
+tracking:
+	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
+
+clean:
+	rm -rf build

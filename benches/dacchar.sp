@@ -1,0 +1,138 @@
+* dacchar: static characterisation of the trim DAC (Chalbit)
+*
+* What it simulates: the schematic DAC (cells/dac.spice, transistors with junction areas and its
+* wire-load estimates), not extracted. idac comes from a bench current source of 0.5 uA (a stand-in
+* for the bias block's tracking current; it is an ideal sink in the bench, never in the macro).
+* tp and tn each feed a bench NMOS diode (W=4u L=4u) that also takes a 1.00 uA bench copy of ibn:
+* a stand-in for the ring's stage-0 / stage-1 NMOS-starver master diodes, so tp and tn sit at a
+* representative master-diode voltage. 0 V sources measure I(tp) and I(tn) (current out of the DAC).
+* The code pins are driven through 1 kohm; a DC sweep of a code variable 0..255 sets the eight pins
+* to 0 or vdd (bench behavioural sources before the 1 kohm, not part of the macro).
+*
+* Figures printed (DAC tilt I_dac(c) = I(tp) - I(tn) at code c, nA unless named otherwise):
+*   idac_c0_na, idac_bit0_na .. idac_bit7_na   the nine currents: code 0 and each bit alone (code 2^k)
+*   idac_c255_na                               code 255
+*   lsb_na            LSB = (I_dac(255) - I_dac(0))/255
+*   dnl_63_64_lsb, dnl_127_128_lsb, dnl_191_192_lsb
+*                     DNL at the three major carries: (I_dac(c+1) - I_dac(c))/LSB - 1
+*   step_max_na, step_max_lsb
+*                     the largest actual code step among those three carries, DNL included
+*   leak_pa, leak_lsb off-switch leakage: the larger of |I(tp)| at code 0 and |I(tn)| at code 255
+*                     (every switch on that side off), in pA and as a fraction of the LSB
+*                     (the architecture's budget is <= 1/500 LSB at the fast corner)
+*   sum_var_pct       equal-side check: (max - min)/mean of I(tp) + I(tn) over all 256 codes, in %
+*   itot_na           mean of I(tp) + I(tn): the DAC's total current into the ring
+*   vtp_c0_v, vtn_c0_v, vtp_c255_v, vtn_c255_v  the stand-in diode voltages at codes 0 and 255
+* What it does not do: no mismatch unless run with samples; no transient (code changes, settling);
+* the real bias block and the real ring are not used (stand-ins above); the LSB's comparison with
+* the ring's sigma_noise is made elsewhere, once the ring's noise is known.
+
+.param iidac = 0.5u
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* idac: the bias sinks this current out of the DAC's master diode
+IDAC idac vss {iidac}
+
+* code variable (volts = code) and the eight pins, each 0 or vdd, through 1 kohm
+VCODE code 0 0
+BC0 c0s 0 V = {vdd} * (floor((v(code)+0.5)/1)   - 2*floor((v(code)+0.5)/2))
+BC1 c1s 0 V = {vdd} * (floor((v(code)+0.5)/2)   - 2*floor((v(code)+0.5)/4))
+BC2 c2s 0 V = {vdd} * (floor((v(code)+0.5)/4)   - 2*floor((v(code)+0.5)/8))
+BC3 c3s 0 V = {vdd} * (floor((v(code)+0.5)/8)   - 2*floor((v(code)+0.5)/16))
+BC4 c4s 0 V = {vdd} * (floor((v(code)+0.5)/16)  - 2*floor((v(code)+0.5)/32))
+BC5 c5s 0 V = {vdd} * (floor((v(code)+0.5)/32)  - 2*floor((v(code)+0.5)/64))
+BC6 c6s 0 V = {vdd} * (floor((v(code)+0.5)/64)  - 2*floor((v(code)+0.5)/128))
+BC7 c7s 0 V = {vdd} * (floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
+RC0 c0s c0 1k
+RC1 c1s c1 1k
+RC2 c2s c2 1k
+RC3 c3s c3 1k
+RC4 c4s c4 1k
+RC5 c5s c5 1k
+RC6 c6s c6 1k
+RC7 c7s c7 1k
+
+XDAC vdd vss idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn dac
+
+* ammeters: current out of the DAC into the stand-in master diodes
+VAMPP tp dp 0
+VAMPN tn dn 0
+* stand-ins for the ring's stage-0 / stage-1 NMOS-starver master diodes, each with a 1.00 uA copy of ibn
+IBNP vdd dp 1u
+IBNN vdd dn 1u
+XMDP dp dp vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDN dn dn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.control
+dc VCODE 0 255 1
+let ip = i(vampp)
+let in = i(vampn)
+let id = (ip - in)*1e9
+let isum = (ip + in)*1e9
+let lsb = (id[255] - id[0])/255
+let d6364 = (id[64] - id[63])/lsb - 1
+let d127128 = (id[128] - id[127])/lsb - 1
+let d191192 = (id[192] - id[191])/lsb - 1
+let s1 = id[64] - id[63]
+let s2 = id[128] - id[127]
+let s3 = id[192] - id[191]
+let smax = s1
+if s2 > smax
+  let smax = s2
+end
+if s3 > smax
+  let smax = s3
+end
+let smaxlsb = smax/lsb
+let lk1 = abs(ip[0])*1e12
+let lk2 = abs(in[255])*1e12
+let lk = lk1
+if lk2 > lk
+  let lk = lk2
+end
+let lklsb = lk*1e-3/lsb
+let smean = mean(isum)
+let svar = (vecmax(isum) - vecmin(isum))/smean*100
+let vdp0 = v(dp)[0]
+let vdp255 = v(dp)[255]
+let vdn0 = v(dn)[0]
+let vdn255 = v(dn)[255]
+let i0 = id[0]
+let ib0 = id[1]
+let ib1 = id[2]
+let ib2 = id[4]
+let ib3 = id[8]
+let ib4 = id[16]
+let ib5 = id[32]
+let ib6 = id[64]
+let ib7 = id[128]
+let i255 = id[255]
+echo "vtp_c0_v = $&vdp0"
+echo "vtn_c0_v = $&vdn0"
+echo "vtp_c255_v = $&vdp255"
+echo "vtn_c255_v = $&vdn255"
+echo "idac_c0_na = $&i0"
+echo "idac_bit0_na = $&ib0"
+echo "idac_bit1_na = $&ib1"
+echo "idac_bit2_na = $&ib2"
+echo "idac_bit3_na = $&ib3"
+echo "idac_bit4_na = $&ib4"
+echo "idac_bit5_na = $&ib5"
+echo "idac_bit6_na = $&ib6"
+echo "idac_bit7_na = $&ib7"
+echo "idac_c255_na = $&i255"
+echo "lsb_na = $&lsb"
+echo "dnl_63_64_lsb = $&d6364"
+echo "dnl_127_128_lsb = $&d127128"
+echo "dnl_191_192_lsb = $&d191192"
+echo "step_max_na = $&smax"
+echo "step_max_lsb = $&smaxlsb"
+echo "leak_pa = $&lk"
+echo "leak_lsb = $&lklsb"
+echo "sum_var_pct = $&svar"
+echo "itot_na = $&smean"
+.endc
+
+.end

@@ -1,0 +1,133 @@
+* supply: average supply current of the whole Chalbit macro at 1 M releases per second
+*
+* Simulates: cells/chalbit.spice (every block as schematic transistors with junction areas and
+* estimated wire loads, not extracted) at the corner. The reference is started by the operating
+* point (its start-up leg acts at DC); the reference current there is printed, and no figure is
+* given when it is below 0.5 uA.
+* Prints:
+*   flip_code   the flip code c: the highest code deciding 0, by a binary search of single
+*               releases on the code pins (bit read 400 ns after clk falls).
+*   iavg_code0_ua, iavg_codec_ua, iavg_codec1_ua, iavg_code255_ua: the mean supply current over
+*               10 cycles at 1 MHz after 1 us of start-up, at codes 0, c, c+1 and 255 (design review
+*               R12: at balance the ring decides slowest, with all its stages conducting).
+*   iavg_ua     figure supply.iavg_ua: the largest of those four.
+* Clock and code pins are driven through 1 kohm with 1 ns edges; the output drives 5 fF.
+* Not simulated: transient noise; c is the noise-free flip code of this draw.
+
+.param code=0
+.func bit_of(c, k) {floor(c / 2**k) - 2 * floor(c / 2**(k + 1))}
+Vdd vdd 0 {vdd}
+Vclk clk_s 0 PULSE(0 {vdd} 1u 1n 1n 499n 1u)
+Rclk clk_s clk 1k
+Vc0 s0 0 {vdd * bit_of(code, 0)}
+Vc1 s1 0 {vdd * bit_of(code, 1)}
+Vc2 s2 0 {vdd * bit_of(code, 2)}
+Vc3 s3 0 {vdd * bit_of(code, 3)}
+Vc4 s4 0 {vdd * bit_of(code, 4)}
+Vc5 s5 0 {vdd * bit_of(code, 5)}
+Vc6 s6 0 {vdd * bit_of(code, 6)}
+Vc7 s7 0 {vdd * bit_of(code, 7)}
+Rc0 s0 c0 1k
+Rc1 s1 c1 1k
+Rc2 s2 c2 1k
+Rc3 s3 c3 1k
+Rc4 s4 c4 1k
+Rc5 s5 c5 1k
+Rc6 s6 c6 1k
+Rc7 s7 c7 1k
+Xdut vdd 0 clk c0 c1 c2 c3 c4 c5 c6 c7 bit chalbit
+Cload bit 0 5f
+
+.include cells/chalbit.spice
+
+.save v(bit) i(vdd)
+.control
+* Loop state lives in the const plot: ngspice's let and meas write to the current plot, so each
+* result is copied to const straight after its analysis ({$pl}.name).
+* liveness of the reference at the operating point (design review R4)
+op
+let iref = IREF_EXPR
+set pl = $curplot
+setplot const
+let iref_ua = {$pl}.iref * 1e6
+let vd = {$pl}.v(vdd)
+echo "iref_op_ua = $&iref_ua"
+if iref_ua < 0.5
+  echo "the reference is below 0.5 uA at the operating point: no figure"
+  quit 1
+end
+
+* one release: clk rises at 1 us, falls at 1.5 us; bit read at 1.9 us
+let ends = vector(2)
+let k = 0
+while k < 2
+  let code = 255 * k
+  alterparam code = $&code
+  reset
+  tran 1n 2u
+  meas tran vb find v(bit) at=1.9u
+  set pl = $curplot
+  setplot const
+  let ends[k] = {$pl}.vb
+  let k = k + 1
+end
+let e0 = ends[0]
+let e255 = ends[1]
+echo "bit at code 0: $&e0 V, at code 255: $&e255 V"
+if (e0 > 0.1 * vd) | (e255 < 0.9 * vd)
+  echo "codes 0 and 255 do not decide 0 and 1: no flip code, no figure"
+  quit 1
+end
+let lo = 0
+let hi = 255
+while hi - lo > 1
+  let mid = floor((lo + hi) / 2)
+  alterparam code = $&mid
+  reset
+  tran 1n 2u
+  meas tran vb find v(bit) at=1.9u
+  set pl = $curplot
+  setplot const
+  let vb = {$pl}.vb
+  echo "search: code $&mid gives bit $&vb V"
+  if vb < 0.5 * vd
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+let c = lo
+let c1 = lo + 1
+echo "flip_code = $&c"
+
+* mean supply current over 10 cycles (2 us to 12 us) at codes 0, c, c+1, 255
+let codes = vector(4)
+let codes[0] = 0
+let codes[1] = c
+let codes[2] = c1
+let codes[3] = 255
+let iav = vector(4)
+let k = 0
+while k < 4
+  let cc = codes[k]
+  alterparam code = $&cc
+  reset
+  tran 1n 12u
+  meas tran ia avg i(vdd) from=2u to=12u
+  set pl = $curplot
+  setplot const
+  let iav[k] = -{$pl}.ia * 1e6
+  let k = k + 1
+end
+let a0 = iav[0]
+let ac = iav[1]
+let ac1 = iav[2]
+let a255 = iav[3]
+echo "iavg_code0_ua = $&a0"
+echo "iavg_codec_ua = $&ac"
+echo "iavg_codec1_ua = $&ac1"
+echo "iavg_code255_ua = $&a255"
+let worst = vecmax(iav)
+echo "iavg_ua = $&worst"
+.endc
+.end
