@@ -32,10 +32,17 @@ check: build test signoff
 demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
 
+# rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.py; the
+# record is docs/runs/rho_tt.md (updated by hand from the printed figures).
 rho:
-	$(SIGNOFF) sim signoff/chalbit.toml balance --corner tt --samples 20 | tee build/rho_tt.log
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast -j 3 | tee build/noise.log
+	$(SIGNOFF) sim signoff/chalbit.toml balance --corner tt --samples 20 -j 3 | tee build/balance_tt.log
+	$(PYTHON) benches/rho.py --balance build/signoff/chalbit.sim.balance/spec/balance \
+	  --noise build/signoff/chalbit.sim.noise/spec/noise --corner tt --samples 20 | tee build/rho_tt.log
 
 tracking:
+	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
 
 clean:

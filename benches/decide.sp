@@ -58,6 +58,8 @@ Xclk vdd 0 clk rel clkb clkgen
 
 XRING vdd 0 rel ibn ibp tp tn qa qb ring
 XLATCH vdd 0 clkb qa qb bit latch
+* the latch's outputs start apart at the operating point (it evaluates equal inputs there)
+.nodeset v(xlatch.outm)=0 v(xlatch.outp)={vdd}
 Cbit bit 0 2f
 
 .control

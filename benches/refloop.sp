@@ -1,15 +1,19 @@
 * refloop bench (figure refloop.gain_margin_db, R5, R9): the self-biased loops of ref and bias at their
-* operating point.  ref has one (the beta multiplier); bias has none (its NMOS gates and CTAT follower
-* are driven from the reference, see cells/bias.spice), so the figure is ref's own margin.
-* Method: double injection (Middlebrook) at the loop's break point, the 0 V source Vbrk in ref between
-* the M1 diode node x = vn and the K-pair's gate y = vng:
-*   copy A, voltage injection in Vbrk:     Rv = v(x)/v(y)
-*   copy B, current injection into x:       i_y = current from x into y, i_x = 1 - i_y, Ri = i_x/i_y
+* operating point.  ref has one (the beta multiplier) and, inside it, a local loop through its NMOS
+* cascodes' gate (vc -> Mc2 -> pc -> PMOS mirror -> vc); bias has none (its NMOS gates and CTAT follower
+* are driven from the reference, see cells/bias.spice), so the figure is the smaller of ref's two margins.
+* Method: double injection (Middlebrook) at each loop's break point, one AC analysis a loop:
+*   beta-multiplier loop: the 0 V source Vbrk in ref between the M1 diode node x = vn and the K-pair's
+*   gate y = vng; cascode loop: the 0 V source Vcas in ref between x = vc and Mc2's gate y = vcg.
+*   copy A, voltage injection in the break source: Rv = v(x)/v(y)
+*   copy B, current injection into x:  i_y = current from x into y, i_x = 1 - i_y, Ri = i_x/i_y
 *   loop gain L = (Rv*Ri + 1)/(2 + Ri - Rv)  (exact for any load at the break, no L or C needed)
-* gain_margin_db = -20*log10(max |L|) from 1 Hz to 10 GHz.  Also prints the loop gain at 1 Hz and the
-* K-pair's I_D/I_spec (ic_m1, from gm/I_D of M1 against a bench replica of M1 at I_D/1000 and the EKV
-* law gm*n*U_T/I_D = 2/(1+sqrt(1+4 IC))), the reference current at the operating point (iref_ua,
-* R4: no figure below 0.5 uA).
+* ref_margin_db (beta multiplier) and cas_margin_db (cascode loop) = -20*log10(max |L|) from 1 Hz to
+* 10 GHz; gain_margin_db = the smaller.  Also prints the loop gains at 1 Hz and their largest values,
+* the K-pair's I_D/I_spec (ic_m1, from gm/I_D of M1 against a bench replica of M1 at I_D/1000 and the
+* EKV law gm*n*U_T/I_D = 2/(1+sqrt(1+4 IC))), the reference current at the operating point (iref_ua,
+* R4: no figure below 0.5 uA), and in mV the pair's drain-source voltages (vds_m1_mv, vds_m2_mv, held
+* equal by the cascodes) and the headroom of the cascodes Mc2 (vds_mc2_mv) and M3c (vsd_m3c_mv).
 Vdd vdd 0 {vdd}
 Xref vdd 0 pb pc ref
 Xbias vdd 0 pb pc ibn ibp idac bias
@@ -24,8 +28,9 @@ Xbias2 vdd 0 pb2 pc2 ibn2 ibp2 idac2 bias
 XLn2 ibn2 ibn2 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLp2 ibp2 ibp2 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLd2 idac2 idac2 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* current injection into copy B's break point, driver side (0 A at DC)
+* current injections into copy B's break points, driver side (0 A at DC)
 Iinj2 0 xref2.vn dc 0 ac 0
+Iinj3 0 xref2.vc dc 0 ac 0
 * replica of M1 (10u/0.5u) for the weak-inversion gm/I_D: V_DS = V_GS + 0.5 V, current set by alter
 Irep 0 rd dc 1n
 Vrls rd rg 0.5
@@ -36,6 +41,14 @@ op
 let iref = i(v.xref.vm1)
 let iref_ua = iref*1e6
 echo "iref_ua = $&iref_ua"
+let vds_m1_mv = v(xref.vn)*1000
+let vds_m2_mv = (v(xref.d2) - v(xref.ns))*1000
+let vds_mc2_mv = (v(pc) - v(xref.d2))*1000
+let vsd_m3c_mv = (v(xref.s3) - v(xref.vc))*1000
+echo "vds_m1_mv = $&vds_m1_mv"
+echo "vds_m2_mv = $&vds_m2_mv"
+echo "vds_mc2_mv = $&vds_mc2_mv"
+echo "vsd_m3c_mv = $&vsd_m3c_mv"
 let gm1 = @n.xref.xm1.nsg13_lv_nmos[gm]
 let id1 = @n.xref.xm1.nsg13_lv_nmos[ids]
 let gmid1 = gm1/id1
@@ -50,7 +63,8 @@ let gmid_m1 = op1.gmid1
 echo "gmid_m1 = $&gmid_m1"
 echo "gmid_weak = $&gmidwi"
 echo "ic_m1 = $&ic_m1"
-* copy A (Xref): voltage injection in its Vbrk; copy B (Xref2): current injection into its x node
+* beta-multiplier loop. copy A (Xref): voltage injection in its Vbrk; copy B (Xref2): current
+* injection into its x node
 alter v.xref.vbrk acmag = 1
 alter Iinj2 acmag = 1
 ac dec 20 1 10g
@@ -63,10 +77,33 @@ let mag = abs(lg)
 let lg_max = vecmax(mag)
 let lg_dc = mag[0]
 let ref_margin_db = -20*log10(lg_max)
-let gain_margin_db = ref_margin_db
 echo "loop_gain_1hz = $&lg_dc"
 echo "loop_gain_max = $&lg_max"
 echo "ref_margin_db = $&ref_margin_db"
+* kept as a string: the next analysis makes a new plot
+set s_ref_margin = "$&ref_margin_db"
+* cascode loop: the same two copies, injections moved to Vcas and copy B's vc
+alter v.xref.vbrk acmag = 0
+alter Iinj2 acmag = 0
+alter v.xref.vcas acmag = 1
+alter Iinj3 acmag = 1
+ac dec 20 1 10g
+let rv = v(xref.vc)/v(xref.vcg)
+let iy = -i(v.xref2.vcas)
+let ix = 1 - iy
+let ri = ix/iy
+let lg = (rv*ri + 1)/(2 + ri - rv)
+let mag = abs(lg)
+let lg_max = vecmax(mag)
+let lg_dc = mag[0]
+let cas_margin_db = -20*log10(lg_max)
+echo "cas_loop_gain_1hz = $&lg_dc"
+echo "cas_loop_gain_max = $&lg_max"
+echo "cas_margin_db = $&cas_margin_db"
+let gain_margin_db = $s_ref_margin
+if cas_margin_db lt gain_margin_db
+  let gain_margin_db = cas_margin_db
+end
 if op1.iref_ua lt 0.5
   echo "reference below 0.5 uA at the operating point: no figure"
 else

@@ -40,19 +40,21 @@ Cload bit 0 5f
 
 .include cells/chalbit.spice
 
-.save v(bit) i(vdd)
+.save v(vdd) v(bit) i(vdd) i(v.xdut.xref.vm1)
+* the latch's outputs start apart at the operating point (it evaluates equal inputs there)
+.nodeset v(xdut.xlatch.outm)=0 v(xdut.xlatch.outp)={vdd}
 .control
 * Loop state lives in the const plot: ngspice's let and meas write to the current plot, so each
 * result is copied to const straight after its analysis ({$pl}.name).
 * liveness of the reference at the operating point (design review R4)
 op
-let iref = IREF_EXPR
+let iref = i(v.xdut.xref.vm1)
 set pl = $curplot
 setplot const
 let iref_ua = {$pl}.iref * 1e6
 let vd = {$pl}.v(vdd)
 echo "iref_op_ua = $&iref_ua"
-if iref_ua < 0.5
+if iref_ua lt 0.5
   echo "the reference is below 0.5 uA at the operating point: no figure"
   quit 1
 end
@@ -60,11 +62,11 @@ end
 * one release: clk rises at 1 us, falls at 1.5 us; bit read at 1.9 us
 let ends = vector(2)
 let k = 0
-while k < 2
+while k lt 2
   let code = 255 * k
   alterparam code = $&code
   reset
-  tran 1n 2u
+  tran 5n 2u
   meas tran vb find v(bit) at=1.9u
   set pl = $curplot
   setplot const
@@ -74,23 +76,23 @@ end
 let e0 = ends[0]
 let e255 = ends[1]
 echo "bit at code 0: $&e0 V, at code 255: $&e255 V"
-if (e0 > 0.1 * vd) | (e255 < 0.9 * vd)
+if (e0 gt 0.1 * vd) | (e255 lt 0.9 * vd)
   echo "codes 0 and 255 do not decide 0 and 1: no flip code, no figure"
   quit 1
 end
 let lo = 0
 let hi = 255
-while hi - lo > 1
+while (hi - lo) gt 1
   let mid = floor((lo + hi) / 2)
   alterparam code = $&mid
   reset
-  tran 1n 2u
+  tran 5n 2u
   meas tran vb find v(bit) at=1.9u
   set pl = $curplot
   setplot const
   let vb = {$pl}.vb
   echo "search: code $&mid gives bit $&vb V"
-  if vb < 0.5 * vd
+  if vb lt 0.5 * vd
     let lo = mid
   else
     let hi = mid
@@ -108,11 +110,11 @@ let codes[2] = c1
 let codes[3] = 255
 let iav = vector(4)
 let k = 0
-while k < 4
+while k lt 4
   let cc = codes[k]
   alterparam code = $&cc
   reset
-  tran 1n 12u
+  tran 5n 12u
   meas tran ia avg i(vdd) from=2u to=12u
   set pl = $curplot
   setplot const

@@ -33,7 +33,7 @@ Cload bit 0 5f
 
 .include cells/chalbit.spice
 
-.save v(bit) v(clk) i(vdd) v(xdut.qa) v(xdut.qb) v(xdut.rel) v(xdut.clkb)
+.save v(vdd) v(bit) v(clk) i(vdd) v(xdut.qa) v(xdut.qb) v(xdut.rel) v(xdut.clkb)
 .control
 tran 1n 46.2u
 let good = 0
@@ -45,10 +45,10 @@ while i < 16
   meas tran vb find v(bit) at=$&tread
   let code = 255 * (i % 2)
   let isgood = 0
-  if (code = 0) & (vb >= 0) & (vb < 0.1 * vd)
+  if (code eq 0) & (vb ge 0) & (vb lt 0.1 * vd)
     let isgood = 1
   end
-  if (code = 255) & (vb > 0.9 * vd)
+  if (code eq 255) & (vb gt 0.9 * vd)
     let isgood = 1
   end
   let good = good + isgood

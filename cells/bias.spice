@@ -6,21 +6,33 @@
 *        Nd2 (4u/1u, gate vk).  nb is the NMOS mirror gate, vk = V_GS(Nd1) + V_GS(Nd2) the NMOS
 *        cascode gate: every NMOS copy (unit 1u/4u + cascode 4u/1u) runs at V_DS = V_GS(Nd1) like Nd1.
 *   ibp  sinks 1.00 uA (tt) from the ring's PMOS-starver master diode: 5 NMOS units (1:5).
-*   idac sinks the DAC master current, ~0.51 uA at tt, = PTAT part + CTAT part (tracking law, R8):
+*   idac sinks the DAC master current, 0.50 uA at tt, = PTAT part + CTAT part (tracking law, R8):
 *        PTAT: Np/Npc, a copy of the leg of width WPTAT (um, unit 1u = 0.2 uA);
 *        CTAT: Nf, a source follower on vk whose source sits at ~V_GS(Nd1) (Nd2 and Nf share body
 *              bias and roughly current density), across R2 (rppd, 0.5u wide, LCTAT um long):
 *              I = V_GS/R_rppd.
-*        I_dac*R_rppd is flat from -40 to 85 C at tt (I_dac falls ~170 ppm/K with rppd's own TC).
+*        I_dac*R_rppd is flat from -40 to 85 C at tt: I_dac falls as rppd rises (-133 ppm/K from
+*        27 to 85 C in the fit below, rppd +190 ppm/K; the +0.32 % left at both ends is curvature).
 *        No self-biased loop here: vk and nb come from the reference, so this cell has no zero state
 *        of its own and no loop for refloop (R9 is met by the absence of the loop).
 *
+*   DAC start-up assist.  The DAC's master and units hang ~25 pF of gate on the idac line (855 units
+*        of 20 um2, sized for matching), and at power-up that line rises with vdd; idac alone (0.5 uA)
+*        then slews it down to its operating point in ~25 us at slow, and the first releases after
+*        the ramp saw no trim at all (function at slow, first cycle wrong; docs/notes).  XPD, a small
+*        PMOS on the idac line, compares the DAC master's current (scaled ~40x) with XND's ~9 nA
+*        (a long copy of the leg): while the line is high XPD is off, xd is low, xa high, and XNA
+*        pulls the line down at a few uA; once the master conducts, xd rises to vdd and XNA is off.
+*        In operation it draws XND's ~9 nA; XI1 has no static current with xd at a rail.
+*
 *   THE PTAT:CTAT MIX (retune from a ring bench with a planted offset, architecture R8):
-*        WPTAT = 0.61  (um)  -- more width: more PTAT, I_dac rises with T
-*        LCTAT = 1315  (um)  -- longer R2: less CTAT, I_dac rises with T; both set I_dac's size
-*        Fitted at tt by benches/dacbias.sp (I_dac*R flat within +-0.3 % over -40/27/85 C).
+*        WPTAT = 0.645 (um)  -- more width: more PTAT, I_dac rises with T
+*        LCTAT = 1340  (um)  -- longer R2: less CTAT, I_dac rises with T; both set I_dac's size
+*        Fitted at tt by benches/dacbias.sp to the reference with cascoded K-pair: I_dac*R_rppd
+*        +0.32 % at -40 C and +0.32 % at 85 C against 27 C, I_dac 0.500 uA at 27 C (schematic;
+*        signoff 1.6c, ngspice-45, 2026-12-24, signoff sim signoff/chalbit.toml dacbias --corner tt).
 .subckt bias vdd vss pb pc ibn ibp idac
-.param wptat=0.61 lctat=1315
+.param wptat=0.645 lctat=1340
 * ibn: 1.00 uA out
 XPn sn pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPnc ibn pc sn vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -38,4 +50,17 @@ XNpc idac vk sp vss sg13_lv_nmos w={4*wptat*1u} l=1u ng=1 m=1 as={4*wptat*0.34p}
 * idac, CTAT part: V_GS / R2 (length lctat)
 XNf idac vk sc vss sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XR2 sc vss vss rppd w=0.5e-6 l={lctat*1e-6}
+* DAC start-up assist (see header)
+* XPD 4 x W=1u L=2u: ~36 nA once the line is settled (9 nA each at tt, op), off at power-up
+XPD xd idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* XND W=0.15u L=40u on nb: 8.9 nA at tt (op; the narrow channel gives 3x its W/L ratio to the leg
+* unit), a quarter of XPD's settled current; PTAT, so the ratio is 5.5 at slow and ~3 at fast
+XND xd nb vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* XI1 inverter, L=0.5u: xd moves slowly, so a long channel keeps its crowbar current small
+XI1P xa xd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI1N xa xd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* XNA W=0.3u L=2u: a few uA pull-down on the idac line while xa is high
+XNA idac xa vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xw_xd xd vss cparasitic c=0.5f
+xw_xa xa vss cparasitic c=0.5f
 .ends bias

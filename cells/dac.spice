@@ -15,11 +15,18 @@
 * and wire, so capacitance and leakage are equal on tp and tn.
 *
 * THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; MMAST is the same device
-* with m = NMAST = 500, so I_u = idac/500 (1.0 nA at idac = 0.5 uA: LSB 2 nA, 0.255 uA into the ring
-* in all). This is a provisional first cut: the final LSB comes from the ring's noise and mismatch
-* runs (LSB <= sigma_noise/6 at tt, <= sigma_noise/5 at every corner and temperature; full scale
-* covers +/-4 sigma_mm); change NMAST (or idac) to set it. Same geometry for master and units, so the
-* ratio is a pure device count and does not move with temperature or process.
+* with m = NMAST = 600, so I_u = idac/600 (0.83 nA at idac = 0.5 uA: LSB = 2*I_u = 1.69 nA at tt,
+* 0.21 uA into the ring in all). Sized from the ring's two numbers at tt (schematic; the recorded
+* run "rho at tt" under docs/runs, `make rho`: balance over 20 mismatch samples and the noise bench):
+*   sigma_noise = 11.12 nA (an estimate from .noise at the metastable point),
+*   sigma_mm    = 36.9 nA (sample deviation of the balance current), rho = 3.32.
+* LSB <= sigma_noise/6: 1.69 nA (1.683 nA mean over the 20 samples) gives
+* sigma_noise/6.6 (10 % margin; the budget at the other corners and temperatures is sigma_noise/5).
+* Range: 255 LSB = 431 nA, +-215 nA about mid-code: +-5.8 sigma_mm (budget +-4 sigma_mm).
+* With NMAST = 500 (LSB 2.02 nA) the first ring met sigma_noise/6 by only 0.3 %, and a wider NMOS
+* switch in the ring later lowered sigma_noise by 8 %.
+* Same geometry for master and units, so the ratio is a pure device count and does not move with
+* temperature or process.
 *
 * Sizes:
 *   units   W=1u L=20u: 20 um2 a unit, sigma_VT = 2.2 mV.um/sqrt(20 um2) = 0.49 mV; at 1 nA
@@ -43,8 +50,8 @@
 
 .subckt dac vdd vss idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn
 
-* master diode: NMAST = 500 units (sets I_u = idac/500)
-XMMAST idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=500 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* master diode: NMAST = 600 units (sets I_u = idac/600)
+XMMAST idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=600 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cwpg idac vss 20f   $ wire-load estimate: gate line along 255 units
 
 * unit sources, one instance per bit, m = 2^k, drain node sk (the bit's switch pair source)

@@ -1,40 +1,79 @@
-* ref: beta multiplier (constant-gm, PTAT) on rppd in weak inversion, self-biased PMOS cascode,
-* DC-acting start-up leg.  First cut; sizes are the designer's (see docs/notes/ref-first-cut.md).
+* ref: beta multiplier (constant-gm, PTAT) on rppd in weak inversion, with NMOS cascodes that hold the
+* K-pair at equal V_DS, a self-biased PMOS cascode and a DC-acting start-up leg.
 *
 *   K-pair: M1 (1 unit, 10u/0.5u, diode) and M2 (K = 8 units) with R1 (rppd) in M2's source.
 *   Weak inversion: I = U_T*ln(K)/R1 (n drops out with the body effect of M2), PTAT over R.
-*   Inversion coefficient of the pair ~0.05-0.1 (I_spec ~0.6 uA a square, W/L = 20, I = 0.65-1.41 uA);
-*   refloop prints the measured I_D/I_spec (R5).  Loop gain ~1/(1+lnK) = 0.32.
-*   Unit L = 0.5 um on purpose: the reverse short-channel effect keeps M1's V_GS (= its V_DS) above
-*   4 U_T at ff/85 C; at L = 1-4 um M1 leaves saturation there and the fast-corner current rises.
-*   R1 = 147.4 um of 0.5 um rppd sets ibn = 1.00 uA at tt.
+*   W/L = 20 a unit keeps the pair's inversion coefficient at 0.05-0.06 (refloop's ic_m1), under the
+*   0.1 at which the loop gain stays near 1/(1+lnK) = 0.32 (Chalbit plan: design review, R5).
+*   Unit L = 0.5 um on purpose: the reverse short-channel effect keeps M1's V_GS (= its V_DS) near
+*   0.1 V (3.3 U_T) at ff/85 C; longer units have a lower threshold and sit nearer the triode edge there.
+*
+*   Mc1, Mc2: NMOS cascodes, Mc1 (1 unit, 10u/1u) diode-connected above M1, Mc2 (K = 8 units) above M2,
+*   gates tied at vc.  In weak inversion Mc2 = K x Mc1 at the same current puts M2's drain U_T*lnK above
+*   vn, while R1 puts M2's source U_T*lnK above vss: V_DS(M2) = V_DS(M1).  Without them M2's drain was
+*   pc and its V_DS 0.2-0.65 V above M1's: the pair's drain-induced barrier lowering then added about
+*   30-35 mV of V(ns) per volt of that difference to U_T*lnK (est. from the operating points), a term
+*   that grows with vdd and temperature; ibn at fast was 1.413 uA against the 1.386 uA limit
+*   (U_T*lnK/R alone gives 1.311 times tt).  With equal V_DS, barrier lowering and M1's nearness to
+*   the triode edge at ff/85 C act alike on M1 and M2 and mostly drop out: ibn at fast is now 1.330
+*   times tt (est.: the rest is the pair's weak-to-moderate inversion and the 18 mV still between the
+*   two V_DS at fast).  Cascode L = 1 um: less barrier lowering between Mc1 (V_DS = its own V_GS)
+*   and Mc2 (V_DS up to 0.66 V at fast) than at 0.5 um; W/L = 10: weak inversion, as the law above needs.
+*   Headroom at slow (1.08 V, -40 C): vc = V_GS(M1) + V_GS(Mc1) leaves M3c and Mc2 out of triode;
+*   refloop prints the pair's V_DS and those two margins (vds_m1_mv, vds_m2_mv, vds_mc2_mv, vsd_m3c_mv).
+*   vc also drives Mc2's gate: a second, local loop vc -> Mc2 -> pc -> PMOS mirror -> M3c -> vc, through
+*   M2's output conductance only; refloop breaks it at Vcas and reports the smaller margin of the two.
+*   R1 = 119.5 um of 0.5 um rppd sets ibn = 1.00 uA at tt.
 *
 *   pb: PMOS mirror gate.  pc: PMOS cascode gate.  M4c's drain is pb and Rc (100 kohm) drops I*Rc from
 *   pb to pc: a self-biased cascode.  Every mirror on pb/pc (M3 here, all PMOS copies in bias) runs at
 *   the same V_SD as M4, so copies are 1:1 per unit (PMOS unit 1u/2u, cascode unit 2u/0.5u, 0.2 uA).
 *
-*   Start-up (design review R4, R7): MSw1-3 (three 0.15u/40u PMOS in series, gates at vss, ~50-90 nA)
+*   Start-up (design review R4, R7): MSw1-3 (three 0.15u/40u PMOS in series, gates at vss, ~40-60 nA)
 *   pull su up; MSn (a copy of M1) pulls su to vss once the loop runs.  With zero current su is high and
-*   MS1 sinks current from pc, which turns the PMOS mirror on: zero current is no operating point at DC.
-*   Running, su ~ 3 mV and MS1 (0.15u/10u at V_GS ~ 0) passes only leakage (~2 nA at ff/85 C/1.32 V).
+*   MS1 sinks ~2 uA from pc at tt and slow, which turns the PMOS mirror on.  At ff/85 C, though, MSn's
+*   own subthreshold leakage at V_GS = 0 holds su near 30 mV and the leg sinks only ~3 nA at zero loop
+*   current (est.: the leg alone at an operating point with vn = 0); there M2's own leakage at
+*   V_GS = 0 (about 0.1 uA a unit, est.) keeps zero current from being an operating point.
+*   Running, su sits a few mV above vss and MS1 (0.15u/10u at V_GS ~ 0) passes only leakage.
+*   On the schematic the loop also leaves zero current without the leg, since its gain at near-zero
+*   current is about K > 1 in weak inversion: with the leg cut (tests/faults/startup_leg_cut.patch on a
+*   copy) startup.t90_us is 5.45 / 12.45 / 4.53 us at tt / slow / fast, so on the schematic that row
+*   does not catch a cut leg.
+*
+*   Figures (schematic; signoff 1.6c, ngspice-45; 2026-12-24; signoff sim signoff/chalbit.toml
+*   bias startup refloop --corner tt,slow,fast):
+*                          tt       slow     fast
+*     bias.ibias_ua        1.0004   0.7033   1.3306      (limits 0.99-1.01 at tt; 0.606-1.386)
+*     startup.t90_us       5.45     8.80     4.53        (limit 20)
+*     refloop margin, dB   9.94     9.79     10.44       (limit 6; loop gain 0.318 / 0.324 / 0.301)
+*     cascode loop, dB     17.75    17.57    18.12       (cas_margin_db; the figure takes the smaller)
+*     refloop ic_m1        0.057    0.053    0.061
+*     V_DS M1 / M2, mV     190/197  286/283  103/121     (vds_m1_mv / vds_m2_mv)
+*     Mc2 V_DS, M3c V_SD   429/658  200/384  658/919     (vds_mc2_mv / vsd_m3c_mv, mV)
+*     bias startup_leak_na 0.027    0.00003  1.68        (budget 10 at fast)
 *
 *   Bench hooks (0 V sources; shorts in the layout):
 *     Vbrk  the loop's break point, between the M1 diode (vn) and the K-pair's gate (vng)  (refloop)
-*     Vm1   the ref branch current into M1                                                (startup)
-*     Vsu   the start-up leg's current into the loop (R7)                                  (bias)
+*     Vcas  the cascode loop's break point, between vc and Mc2's gate (vcg)                 (refloop)
+*     Vm1   the ref branch current into Mc1 and M1                                          (startup)
+*     Vsu   the start-up leg's current into the loop (R7)                                   (bias)
 .subckt ref vdd vss pb pc
-* K-pair
+* K-pair and its cascodes
 XM1 vn vn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2 pc vng ns vss sg13_lv_nmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMc1 vc vc vn vss sg13_lv_nmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2 d2 vng ns vss sg13_lv_nmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMc2 pc vcg d2 vss sg13_lv_nmos w=10u l=1u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Vbrk vng vn 0
-XR1 ns vss vss rppd w=0.5e-6 l=147.4e-6
+Vcas vcg vc 0
+XR1 ns vss vss rppd w=0.5e-6 l=119.5e-6
 * PMOS mirror 1:1 (5 units a branch) with the self-biased cascode
 XM4 s4 pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4c pb pc s4 vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRc pb pc vss rppd w=0.5e-6 l=192e-6
 XM3 s3 pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3c d3 pc s3 vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Vm1 d3 vn 0
+Vm1 d3 vc 0
 * start-up leg
 XMSw1 a1 vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSw2 a2 vss a1 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,0 +1,172 @@
+* balance: the ring's balance current, the tilt at which its decision flips (for sigma_mm)
+*
+* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
+* junction areas and estimated wire loads, not extracted), wired as in the macro; one corner, one
+* mismatch draw (the run's seed). The bench clock drives clkgen through 1 kohm with 1 ns edges and
+* the code pins are driven through 1 kohm. I_x is a bench current source into tp (same sign as the
+* DAC's tp), never part of the macro. The stimulus and the bisection are those of the decide bench.
+*
+* Figures printed: iref_op_ua (the ref branch current at the operating point; no figure below
+* 0.5 uA); lsb_na = (I_dac(255) - I_dac(0))/255 with I_dac = I(tp) - I(tn) through 0 V sources at
+* the DAC's outputs; idac128_na (the DAC's own tilt at code 128); bisection on I_x (DAC at code
+* 128), from -256 to +256 nA, on the sign of v(qa) - v(qb) at the end of a 500 ns release, to
+* within LSB/64:
+*   ibal_na    I_x at balance, in nA (the part's offset as a current into tp, at code 128)
+*   bal_code   128 + ibal/LSB, the continuous balance code
+* Run with --samples N at one corner: the spread of ibal_na over the samples is sigma_mm, the
+* mismatch of the balance current (the samples' standard deviation is taken by benches/rho.py, not
+* here). A sample whose balance lies outside -256..+256 nA (beyond the DAC's range) gives no
+* figure and says so.
+* What it does not do: no decision times (the decide bench), no noise (the noise bench, an
+* estimate from .noise); the ring and latch are schematic until they are drawn.
+
+Vdd vdd 0 {vdd}
+
+* ---- reference and bias ----
+Xref vdd 0 pb pc ref
+Xbias vdd 0 pb pc ibn ibp idac bias
+
+* ---- code pins through 1 kohm: code 128 to start ----
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Vc5 c5s 0 0
+Vc6 c6s 0 0
+Vc7 c7s 0 {vdd}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+Rc6 c6s c6 1k
+Rc7 c7s c7 1k
+XDAC vdd 0 idac c0 c1 c2 c3 c4 c5 c6 c7 dtp dtn dac
+* 0 V ammeters: current out of the DAC into the ring's tp and tn
+Vatp dtp tp 0
+Vatn dtn tn 0
+
+* ---- tilt stimulus I_x into tp (bench element) ----
+Ix vdd tp 0
+
+* ---- bench clock through 1 kohm: high (release) from 20 ns for 500 ns, 1 ns edges ----
+Vclk clks 0 pulse(0 {vdd} 20n 1n 1n 500n 2u)
+Rclk clks clk 1k
+Xclk vdd 0 clk rel clkb clkgen
+
+XRING vdd 0 rel ibn ibp tp tn qa qb ring
+XLATCH vdd 0 clkb qa qb bit latch
+Cbit bit 0 2f
+
+.control
+* control variables live in the const plot (declared before the first analysis), so that every
+* analysis's plot sees them
+let vddv = 0
+let hv = 0
+let idac128 = 0
+let idac0 = 0
+let idac255 = 0
+let lsb = 0
+let lsb_na = 0
+let idac128_na = 0
+let ok = 1
+let lo = 0
+let hi = 0
+let mid = 0
+let dlo = 0
+let dhi = 0
+let dmid = 0
+let nstep = 0
+let ibal = 0
+let ibal_na = 0
+let bal_code = 0
+* ---- the DAC's LSB: I_dac = I(tp) - I(tn) at codes 128, 0 and 255 (DC, ring held in reset) ----
+op
+let iref_op_ua = i(v.xref.vm1)*1e6
+echo "iref_op_ua = $&iref_op_ua"
+if iref_op_ua lt 0.5
+  echo "balance: ERROR the reference is below 0.5 uA at the operating point; no figure"
+  let ok = 0
+end
+let vddv = v(vdd)
+let hv = vddv/2
+let idac128 = i(vatp) - i(vatn)
+alter vc7 dc = 0
+op
+let idac0 = i(vatp) - i(vatn)
+alter vc0 dc = $&vddv
+alter vc1 dc = $&vddv
+alter vc2 dc = $&vddv
+alter vc3 dc = $&vddv
+alter vc4 dc = $&vddv
+alter vc5 dc = $&vddv
+alter vc6 dc = $&vddv
+alter vc7 dc = $&vddv
+op
+let idac255 = i(vatp) - i(vatn)
+let lsb = (idac255 - idac0)/255
+* back to code 128
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+alter vc6 dc = 0
+if lsb le 0
+  echo "balance: ERROR the DAC's LSB is not positive; no figure"
+  let ok = 0
+end
+let lsb_na = lsb*1e9
+let idac128_na = idac128*1e9
+echo "lsb_na = $&lsb_na"
+echo "idac128_na = $&idac128_na"
+
+* ---- bisection on I_x: the sign of v(qa) - v(qb) at the end of the release ----
+let lo = -256e-9
+let hi = 256e-9
+alter ix dc = $&lo
+tran 0.2n 525n 0 1n
+let dlo = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+alter ix dc = $&hi
+tran 0.2n 525n 0 1n
+let dhi = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+if dlo ge 0
+  echo "balance: ERROR the ring decides 1 at I_x = -256 nA: the bracket does not hold the balance"
+  let ok = 0
+end
+if dhi le 0
+  echo "balance: ERROR the ring decides 0 at I_x = +256 nA: the bracket does not hold the balance"
+  let ok = 0
+end
+let nstep = 0
+while (hi - lo) gt (lsb/64)
+  if ok eq 0
+    break
+  end
+  let mid = (lo + hi)/2
+  alter ix dc = $&mid
+  tran 0.2n 525n 0 1n
+  let dmid = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+  if dmid gt 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let nstep = nstep + 1
+end
+let ibal = (lo + hi)/2
+let ibal_na = ibal*1e9
+let bal_code = 128 + ibal/lsb
+echo "bisection_steps = $&nstep"
+
+if ok eq 1
+  echo "ibal_na = $&ibal_na"
+  echo "bal_code = $&bal_code"
+else
+  echo "balance: no figure printed (see the errors above)"
+end
+.endc
+.end

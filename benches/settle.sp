@@ -1,0 +1,259 @@
+* settle: mismatch samples trimmed to their own balance, released for 2 us (design review R2)
+*
+* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
+* junction areas and estimated wire loads, not extracted), wired as in the macro; one corner, one
+* mismatch draw (the run's seed; run with --samples N for N draws). Code pins and the bench clock
+* through 1 kohm with 1 ns edges; the clock is high (release) from 20 ns for 2 us, so rel stays high
+* ~2 us. I_x is a bench current source into tp (same sign as the DAC's tp), never part of the macro.
+*
+* Also printed: iref_op_ua (the reference current at the operating point; below 0.5 uA the
+* bench gives no figure), settle_lsb_na, settle_bisection_steps.
+* Figures printed (each sample):
+*   settle_ibal_na, settle_bal_code: bisection on I_x (DAC at code 128) to within LSB/64 on the sign
+*     of v(qa) - v(qb) at 520 ns (rel high ~490 ns, the macro's release), as the decide bench does;
+*     LSB = (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters.
+*   With I_x at balance + 1 LSB and balance - 1 LSB, each released for 2 us (to 2020 ns):
+*   settle_t_plus_ns, settle_t_minus_ns: time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2
+*     and staying there to 2020 ns; 10000 when |v(qa) - v(qb)| < vdd/2 at 2020 ns (unsettled).
+*   settle_t_decide_ns: the larger of the two (the decision budget: 400 ns).
+*   settle_unsettled: how many of the two releases end unsettled (0, 1 or 2); the count of
+*     unsettled samples is the number of samples where this is not 0.
+*   settle_edges_plus, settle_edges_minus: crossings of vdd/2 by any of the eight ring nodes later
+*     than 300 ns after rel crosses vdd/2, up to 2020 ns (a circulating wave keeps toggling; a
+*     settled ring shows none); settle_edges: their sum.
+*   settle_edges_all_plus, settle_edges_all_minus: the same from rel crossing vdd/2 on (a ring that
+*     settles at once shows 4 at tt, the four nodes that fall to 0), and
+*     settle_t_last_edge_plus_ns, settle_t_last_edge_minus_ns: the last such crossing, from rel.
+*   settle_end_dv_plus_mv, settle_end_dv_minus_mv: v(qa) - v(qb) at 2020 ns.
+* The figures of each 2 us release are computed by benches/release_measure.ng (an ngspice command
+* script; known-answer tests in tests/test_release_measure.py).
+* What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
+* elsewhere), no extraction; the count over samples is read from the runs' figures, not printed.
+
+Vdd vdd 0 {vdd}
+
+* ---- reference and bias ----
+Xref vdd 0 pb pc ref
+Xbias vdd 0 pb pc ibn ibp idac bias
+
+* ---- code pins through 1 kohm: code 128 ----
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Vc5 c5s 0 0
+Vc6 c6s 0 0
+Vc7 c7s 0 {vdd}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+Rc6 c6s c6 1k
+Rc7 c7s c7 1k
+XDAC vdd 0 idac c0 c1 c2 c3 c4 c5 c6 c7 dtp dtn dac
+* 0 V ammeters: current out of the DAC into the ring's tp and tn
+Vatp dtp tp 0
+Vatn dtn tn 0
+
+* ---- tilt stimulus I_x into tp (bench element) ----
+Ix vdd tp 0
+
+* ---- bench clock through 1 kohm: high (release) from 20 ns for 2 us, 1 ns edges ----
+Vclk clks 0 pulse(0 {vdd} 20n 1n 1n 2000n 5u)
+Rclk clks clk 1k
+Xclk vdd 0 clk rel clkb clkgen
+
+XRING vdd 0 rel ibn ibp tp tn qa qb ring
+XLATCH vdd 0 clkb qa qb bit latch
+Cbit bit 0 2f
+
+.save v(vdd) v(rel) v(qa) v(qb) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n6) v(xring.n7)
++ i(vatp) i(vatn) i(v.xref.vm1)
+
+.control
+set num_threads=1
+* control variables live in the const plot (declared before the first analysis)
+let vddv = 0
+let hv = 0
+let idac0 = 0
+let idac255 = 0
+let lsb = 0
+let lsb_na = 0
+let ok = 1
+let lo = 0
+let hi = 0
+let mid = 0
+let dlo = 0
+let dhi = 0
+let dmid = 0
+let nstep = 0
+let ibal = 0
+let ibal_na = 0
+let bal_code = 0
+let sgn = 1
+let pass = 0
+let ixr = 0
+let tplus = 0
+let tminus = 0
+let eplus = 0
+let eminus = 0
+let etot = 0
+let aplus = 0
+let aminus = 0
+let lplus = 0
+let lminus = 0
+let dvplus = 0
+let dvminus = 0
+let nuns = 0
+* outputs of benches/release_measure.ng
+let m_ok = 0
+let m_trel = 0
+let m_dvend = 0
+let m_unsettled = 0
+let m_tset = 0
+let m_tworst = 0
+let m_nedge = 0
+let m_nall = 0
+let m_tlast = 0
+
+* ---- the DAC's LSB (DC, ring held in reset) ----
+op
+let iref_op_ua = i(v.xref.vm1)*1e6
+echo "iref_op_ua = $&iref_op_ua"
+if iref_op_ua lt 0.5
+  echo "settle: ERROR the reference is below 0.5 uA at the operating point; no figure"
+  let ok = 0
+end
+let vddv = v(vdd)
+let hv = vddv/2
+alter vc7 dc = 0
+op
+let idac0 = i(vatp) - i(vatn)
+alter vc0 dc = $&vddv
+alter vc1 dc = $&vddv
+alter vc2 dc = $&vddv
+alter vc3 dc = $&vddv
+alter vc4 dc = $&vddv
+alter vc5 dc = $&vddv
+alter vc6 dc = $&vddv
+alter vc7 dc = $&vddv
+op
+let idac255 = i(vatp) - i(vatn)
+let lsb = (idac255 - idac0)/255
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+alter vc6 dc = 0
+if lsb le 0
+  echo "settle: ERROR the DAC's LSB is not positive; no figure"
+  let ok = 0
+end
+let lsb_na = lsb*1e9
+echo "settle_lsb_na = $&lsb_na"
+
+* ---- bisection on I_x: the sign of v(qa) - v(qb) at 520 ns ----
+let lo = -256e-9
+let hi = 256e-9
+alter ix dc = $&lo
+tran 0.2n 520n 0 1n
+let dlo = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+alter ix dc = $&hi
+tran 0.2n 520n 0 1n
+let dhi = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+if dlo ge 0
+  echo "settle: ERROR the ring decides 1 at I_x = -256 nA: the bracket does not hold the balance"
+  let ok = 0
+end
+if dhi le 0
+  echo "settle: ERROR the ring decides 0 at I_x = +256 nA: the bracket does not hold the balance"
+  let ok = 0
+end
+while (hi - lo) gt (lsb/64)
+  if ok eq 0
+    break
+  end
+  let mid = (lo + hi)/2
+  alter ix dc = $&mid
+  tran 0.2n 520n 0 1n
+  let dmid = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+  if dmid gt 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let nstep = nstep + 1
+end
+let ibal = (lo + hi)/2
+let ibal_na = ibal*1e9
+if ok eq 1
+  let bal_code = 128 + ibal/lsb
+  echo "settle_bisection_steps = $&nstep"
+  echo "settle_ibal_na = $&ibal_na"
+  echo "settle_bal_code = $&bal_code"
+end
+
+* ---- balance + 1 LSB and balance - 1 LSB, each released for 2 us ----
+* the figures of each release come from benches/release_measure.ng (its header defines them)
+let m_tworst = 0
+let sgn = 1
+let pass = 0
+while pass lt 2
+  if ok eq 0
+    break
+  end
+  let ixr = ibal + sgn*lsb
+  alter ix dc = $&ixr
+  tran 0.2n 2020n 0 1n
+  source benches/release_measure.ng
+  if m_ok eq 0
+    echo "settle: ERROR rel does not rise and stay high in the release; no figure"
+    let ok = 0
+    break
+  end
+  if m_unsettled gt 0
+    echo "settle: unsettled at 2020 ns (I_x = balance + $&sgn LSB)"
+  end
+  let nuns = nuns + m_unsettled
+  if sgn gt 0
+    let tplus = m_tset*1e9
+    let eplus = m_nedge
+    let aplus = m_nall
+    let lplus = m_tlast*1e9
+    let dvplus = m_dvend*1e3
+  else
+    let tminus = m_tset*1e9
+    let eminus = m_nedge
+    let aminus = m_nall
+    let lminus = m_tlast*1e9
+    let dvminus = m_dvend*1e3
+  end
+  let sgn = -1
+  let pass = pass + 1
+end
+if ok eq 1
+  let tdec_ns = m_tworst*1e9
+  let etot = eplus + eminus
+  echo "settle_t_plus_ns = $&tplus"
+  echo "settle_t_minus_ns = $&tminus"
+  echo "settle_edges_plus = $&eplus"
+  echo "settle_edges_minus = $&eminus"
+  echo "settle_edges_all_plus = $&aplus"
+  echo "settle_edges_all_minus = $&aminus"
+  echo "settle_t_last_edge_plus_ns = $&lplus"
+  echo "settle_t_last_edge_minus_ns = $&lminus"
+  echo "settle_end_dv_plus_mv = $&dvplus"
+  echo "settle_end_dv_minus_mv = $&dvminus"
+  echo "settle_t_decide_ns = $&tdec_ns"
+  echo "settle_unsettled = $&nuns"
+  echo "settle_edges = $&etot"
+else
+  echo "settle: no figure printed (see the errors above)"
+end
+.endc
+.end

@@ -1,0 +1,99 @@
+* trimrange: does the trim reach both decisions? (figure trimrange.flipped, design review R1, R16)
+*
+* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
+* junction areas and estimated wire loads, not extracted), wired as in the macro, at the corner and
+* the run's mismatch draw (the locked row runs a fixed-seed 40-run set at slow and fast). The bench
+* clock drives clkgen through 1 kohm with 1 ns edges; the code pins are driven through 1 kohm.
+* One release at code 0 and one at code 255, each from the operating point (the reference's
+* start-up leg acts at DC; the reference current there is printed, and no figure below 0.5 uA).
+*
+* Figures printed:
+*   flipped   1 when the decision at code 0 differs from the decision at code 255 and both
+*             end-of-release differentials |v(qa) - v(qb)| are at least vdd/2 (an undecided ring is
+*             no decision, R16), else 0. "End of release": 505 ns after the clock rises, before rel
+*             falls (rel falls >= 5 ns after the clock).
+*   dq0_mv, dq255_mv   v(qa) - v(qb) at the end of the release at code 0 and code 255, in mV (signed:
+*             positive = decides 1), so that mismatch samples differ.
+* What it does not do: no noise (a sample released at its own balance is undecided here, and reads 0);
+* no balance code (decide prints the nominal one; the balance bench gives it per sample).
+
+Vdd vdd 0 {vdd}
+Xref vdd 0 pb pc ref
+Xbias vdd 0 pb pc ibn ibp idac bias
+* code pins through 1 kohm, code 0 to start
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Vc5 c5s 0 0
+Vc6 c6s 0 0
+Vc7 c7s 0 0
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+Rc6 c6s c6 1k
+Rc7 c7s c7 1k
+XDAC vdd 0 idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn dac
+* bench clock through 1 kohm: high (release) from 20 ns for 500 ns, 1 ns edges
+Vclk clks 0 pulse(0 {vdd} 20n 1n 1n 500n 2u)
+Rclk clks clk 1k
+Xclk vdd 0 clk rel clkb clkgen
+XRING vdd 0 rel ibn ibp tp tn qa qb ring
+XLATCH vdd 0 clkb qa qb bit latch
+* the macro's output load (the conditioner's input, estimated)
+Cbit bit 0 5f
+* the latch's outputs start apart at the operating point (it evaluates equal inputs there)
+.nodeset v(xlatch.outm)=0 v(xlatch.outp)={vdd}
+.save v(qa) v(qb) i(v.xref.vm1) v(vdd)
+
+.control
+let ok = 1
+let dq0 = 0
+let dq255 = 0
+let flipped = 0
+let vddv = 0
+let half = 0
+let iref_op_ua = 0
+op
+let iref_op_ua = i(v.xref.vm1)*1e6
+echo "iref_op_ua = $&iref_op_ua"
+if iref_op_ua lt 0.5
+  echo "trimrange: ERROR the reference is below 0.5 uA at the operating point; no figure"
+  let ok = 0
+end
+let vddv = v(vdd)
+tran 0.2n 525n 0 1n
+meas tran mqa0 find v(qa) at=525n
+meas tran mqb0 find v(qb) at=525n
+let dq0 = mqa0 - mqb0
+alter vc0 dc = $&vddv
+alter vc1 dc = $&vddv
+alter vc2 dc = $&vddv
+alter vc3 dc = $&vddv
+alter vc4 dc = $&vddv
+alter vc5 dc = $&vddv
+alter vc6 dc = $&vddv
+alter vc7 dc = $&vddv
+tran 0.2n 525n 0 1n
+meas tran mqa255 find v(qa) at=525n
+meas tran mqb255 find v(qb) at=525n
+let dq255 = mqa255 - mqb255
+let dq0_mv = dq0*1e3
+let dq255_mv = dq255*1e3
+echo "dq0_mv = $&dq0_mv"
+echo "dq255_mv = $&dq255_mv"
+let half = vddv/2
+let decided = (abs(dq0) ge half) * (abs(dq255) ge half)
+let differ = (dq0*dq255) lt 0
+let flipped = decided*differ
+if ok eq 1
+  echo "flipped = $&flipped"
+else
+  echo "trimrange: no figure printed (see the error above)"
+end
+.endc
+.end

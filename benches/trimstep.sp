@@ -1,0 +1,205 @@
+* trimstep: the trim DAC's largest actual code step against the ring's noise current, at 27 C
+*
+* A case from a second review of the plan: LSB <= sigma_noise/5 with DNL +1/2 LSB at the 127/128
+* carry makes a step of 1.5 LSB, and a part balanced in its middle then reads 56 % ones. The project
+* holds the largest actual step at the three major carries, DNL included, to at most sigma_noise/4.5
+* at 27 C at every process corner (half a step then gives at most Phi(1/9) = 54.4 %).
+*
+* What it simulates: the same circuit as the noise bench (schematic ref, bias, dac, ring and latch,
+* transistors with junction areas and estimated wire loads, not extracted; rel held high and clkb
+* low by bench sources through 1 kohm; I_x a bench current source into tp), nominal (no
+* mismatch), at the corner's process and supply but at 27 C whatever the corner's temperature (the
+* configuration's row runs it with at = {temp = 27}).
+*   sigma_27_na     the noise current at the metastable point, AN ESTIMATE from .noise, computed as
+*                   in the noise bench: output noise of the pi-mode sum S (1 Hz to 100 GHz, rms)
+*                   over the DC gain from I_x to S
+*   lsb_na          (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters, each
+*                   code an operating point with the pins at that code
+*   step_63_na, step_127_na, step_191_na   I_dac(c+1) - I_dac(c) at the three major carries
+*   step_max_na     the largest of the three
+*   step_over_sigma figure trimstep.step_over_sigma: step_max_na / sigma_27_na (a project row
+*                   holds it to at most 1/4.5 = 0.2222 at every corner)
+* The operating point is checked as in the noise bench (reference current >= 0.5 uA, the eight
+* nodes together within 25 mV, positive DC gain); no figure otherwise. Stages 0 and 1 run at a few %
+* more current than stages 2-7 at some corners, which leaves a period-4 pattern (13 mV on the ff
+* process at 27 C); a decided ring spreads by hundreds of mV.
+* What it does not do: no mismatch (the DAC's own mismatch steps come with --samples); the steps
+* at codes other than the three carries are not measured here (dacchar sweeps all 256 codes).
+
+.options sparse
+
+Vdd vdd 0 {vdd}
+
+* ---- reference and bias ----
+Xref vdd 0 pb pc ref
+Xbias vdd 0 pb pc ibn ibp idac bias
+
+* ---- code pins through 1 kohm: code 128 ----
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Vc5 c5s 0 0
+Vc6 c6s 0 0
+Vc7 c7s 0 {vdd}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+Rc6 c6s c6 1k
+Rc7 c7s c7 1k
+XDAC vdd 0 idac c0 c1 c2 c3 c4 c5 c6 c7 dtp dtn dac
+Vatp dtp tp 0
+Vatn dtn tn 0
+
+* ---- I_x into tp: the noise analysis's input (bench element) ----
+Ix vdd tp dc 0 ac 1
+
+* ---- released ring, precharging latch: bench levels through 1 kohm ----
+Vrel rels 0 {vdd}
+Rrel rels rel 1k
+Vclkb clkbs 0 0
+Rclkb clkbs clkb 1k
+
+XRING vdd 0 rel ibn ibp tp tn qa qb ring
+XLATCH vdd 0 clkb qa qb bit latch
+Cbit bit 0 2f
+
+* ---- pi-mode sum (bench, noiseless) ----
+Bs s 0 V = (v(xring.n0) - v(xring.n1) + v(xring.n2) - v(xring.n3) + v(qb) - v(qa) + v(xring.n6) - v(xring.n7))/8
+
+* ---- the metastable point: all eight nodes at one value ----
+.nodeset v(xring.n0)={0.55*vdd} v(xring.n1)={0.55*vdd} v(xring.n2)={0.55*vdd} v(xring.n3)={0.55*vdd}
+.nodeset v(qb)={0.55*vdd} v(qa)={0.55*vdd} v(xring.n6)={0.55*vdd} v(xring.n7)={0.55*vdd}
+
+.control
+let ok = 1
+let iref_op_ua = 0
+let vn_spread_mv = 0
+let dc_gain = 0
+let onoise_v = 0
+let sigma_27_na = 0
+let vddv = 0
+let cc = 0
+let kb = 0
+let bitv = 0
+let codes = vector(8)
+let codes[0] = 0
+let codes[1] = 63
+let codes[2] = 64
+let codes[3] = 127
+let codes[4] = 128
+let codes[5] = 191
+let codes[6] = 192
+let codes[7] = 255
+let idc = vector(8)
+let k = 0
+
+op
+let iref_op_ua = i(v.xref.vm1)*1e6
+echo "iref_op_ua = $&iref_op_ua"
+if iref_op_ua lt 0.5
+  echo "trimstep: ERROR the reference is below 0.5 uA at the operating point; no figure"
+  let ok = 0
+end
+let vddv = v(vdd)
+let vn = vector(8)
+let vn[0] = v(xring.n0)
+let vn[1] = v(xring.n1)
+let vn[2] = v(xring.n2)
+let vn[3] = v(xring.n3)
+let vn[4] = v(qb)
+let vn[5] = v(qa)
+let vn[6] = v(xring.n6)
+let vn[7] = v(xring.n7)
+let vn_spread_mv = (vecmax(vn) - vecmin(vn))*1e3
+echo "vm_spread_mv = $&vn_spread_mv"
+if vn_spread_mv gt 25
+  echo "trimstep: ERROR the eight ring nodes do not sit together (spread above 25 mV); no figure"
+  let ok = 0
+end
+
+ac lin 1 1 1
+let dc_gain = real(v(s))
+if dc_gain le 0
+  echo "trimstep: ERROR the DC gain from I_x to S is not positive; no figure"
+  let ok = 0
+end
+noise v(s) ix dec 20 1 100G 1
+setplot noise2
+let onoise_v = onoise_total
+let sigma_27_na = onoise_v/abs(dc_gain)*1e9
+echo "sigma_27_na = $&sigma_27_na"
+
+* ---- the DAC's currents at the eight codes (operating points) ----
+let k = 0
+while k lt 8
+  let cc = codes[k]
+  let kb = 0
+  while kb lt 8
+    let bitv = vddv*(floor(cc/(2^kb)) - 2*floor(cc/(2^(kb+1))))
+    if kb eq 0
+      alter vc0 dc = $&bitv
+    end
+    if kb eq 1
+      alter vc1 dc = $&bitv
+    end
+    if kb eq 2
+      alter vc2 dc = $&bitv
+    end
+    if kb eq 3
+      alter vc3 dc = $&bitv
+    end
+    if kb eq 4
+      alter vc4 dc = $&bitv
+    end
+    if kb eq 5
+      alter vc5 dc = $&bitv
+    end
+    if kb eq 6
+      alter vc6 dc = $&bitv
+    end
+    if kb eq 7
+      alter vc7 dc = $&bitv
+    end
+    let kb = kb + 1
+  end
+  op
+  let idc[k] = i(vatp) - i(vatn)
+  let k = k + 1
+end
+let lsb = (idc[7] - idc[0])/255
+let s63 = idc[2] - idc[1]
+let s127 = idc[4] - idc[3]
+let s191 = idc[6] - idc[5]
+let lsb_na = lsb*1e9
+let step_63_na = s63*1e9
+let step_127_na = s127*1e9
+let step_191_na = s191*1e9
+let step_max_na = step_63_na
+if step_127_na gt step_max_na
+  let step_max_na = step_127_na
+end
+if step_191_na gt step_max_na
+  let step_max_na = step_191_na
+end
+echo "lsb_na = $&lsb_na"
+echo "step_63_na = $&step_63_na"
+echo "step_127_na = $&step_127_na"
+echo "step_191_na = $&step_191_na"
+echo "step_max_na = $&step_max_na"
+if lsb le 0
+  echo "trimstep: ERROR the LSB is not positive; no figure"
+  let ok = 0
+end
+if ok eq 1
+  let step_over_sigma = step_max_na/sigma_27_na
+  echo "step_over_sigma = $&step_over_sigma"
+else
+  echo "trimstep: no figure printed (see the errors above)"
+end
+.endc
+.end

@@ -1,0 +1,279 @@
+* wave: a part trimmed to balance whose two ring halves lean to opposite states (travelling waves, R2)
+*
+* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
+* junction areas and estimated wire loads, not extracted), wired as in the macro; one corner, one
+* mismatch draw (the run's seed). Code pins and the bench clock through 1 kohm with 1 ns edges; the
+* clock is high (release) from 20 ns for 2 us, so rel stays high ~2 us. I_x is a bench current
+* source into tp (same sign as the DAC's tp), never part of the macro.
+* The planted case: bench-side V_T offsets (delvto, like a source in series with each gate) on the
+* eight NMOS starvers, dvw each way, signs chosen so that stages 0-3 lean to the state "1" (even
+* nodes low, qa high) and stages 4-7 to the state "0":
+*   an even stage leans to "1" with a stronger pull-down (delvto < 0), an odd stage with a weaker
+*   one (delvto > 0); stages 0..7 get -dvw +dvw -dvw +dvw +dvw -dvw +dvw -dvw.
+*   The pi-mode sum sum_k (-1)^k delvto_k is zero: the net tilt is near zero (left for the
+*   bisection), while the pattern drives the mode with one domain wall between nodes 3|4 and one
+*   between 7|0: two edges, the ring's oscillating mode.
+*
+* Also printed: wave_dvw_mv (the planted offset), iref_op_ua (the reference current at the operating point; below 0.5 uA the
+* bench gives no figure), wave_lsb_na, wave_bisection_steps.
+* Figures printed:
+*   wave_ibal_na, wave_bal_code: bisection on I_x (DAC at code 128) to within LSB/64 on the sign of
+*     v(qa) - v(qb) at 520 ns (rel high ~490 ns, the macro's release), as the decide bench does;
+*     LSB = (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters.
+*   With I_x at balance + 1 LSB and balance - 1 LSB, each released for 2 us (to 2020 ns):
+*   wave_t_plus_ns, wave_t_minus_ns: time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2 and
+*     staying there to 2020 ns; 10000 when |v(qa) - v(qb)| < vdd/2 at 2020 ns (unsettled).
+*   wave_t_decide_ns: the larger of the two.
+*   wave_edges_plus, wave_edges_minus: crossings of vdd/2 by any of the eight ring nodes later than
+*     300 ns after rel crosses vdd/2, up to 2020 ns (a circulating wave keeps toggling; a settled
+*     ring shows none); wave_edges: their sum.
+*   wave_edges_all_plus, wave_edges_all_minus: the same from rel crossing vdd/2 on (a ring that
+*     settles at once shows 4 at tt, the four nodes that fall to 0; more where the common-mode fall
+*     crosses vdd/2), and wave_t_last_edge_plus_ns, wave_t_last_edge_minus_ns: the last such
+*     crossing, from rel: how long a wave lived before it died.
+*   wave_end_dv_plus_mv, wave_end_dv_minus_mv: v(qa) - v(qb) at 2020 ns.
+* The figures of each 2 us release are computed by benches/release_measure.ng (an ngspice command
+* script; known-answer tests in tests/test_release_measure.py).
+* What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
+* elsewhere), one planted pattern and size (dvw below: 5 mV, ~5 sigma_VT of a 4u x 4u starver),
+* no extraction.
+
+Vdd vdd 0 {vdd}
+
+* ---- reference and bias ----
+Xref vdd 0 pb pc ref
+Xbias vdd 0 pb pc ibn ibp idac bias
+
+* ---- code pins through 1 kohm: code 128 ----
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Vc5 c5s 0 0
+Vc6 c6s 0 0
+Vc7 c7s 0 {vdd}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+Rc6 c6s c6 1k
+Rc7 c7s c7 1k
+XDAC vdd 0 idac c0 c1 c2 c3 c4 c5 c6 c7 dtp dtn dac
+* 0 V ammeters: current out of the DAC into the ring's tp and tn
+Vatp dtp tp 0
+Vatn dtn tn 0
+
+* ---- tilt stimulus I_x into tp (bench element) ----
+Ix vdd tp 0
+
+* ---- bench clock through 1 kohm: high (release) from 20 ns for 2 us, 1 ns edges ----
+Vclk clks 0 pulse(0 {vdd} 20n 1n 1n 2000n 5u)
+Rclk clks clk 1k
+Xclk vdd 0 clk rel clkb clkgen
+
+XRING vdd 0 rel ibn ibp tp tn qa qb ring
+XLATCH vdd 0 clkb qa qb bit latch
+Cbit bit 0 2f
+
+.save v(vdd) v(rel) v(qa) v(qb) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n6) v(xring.n7)
++ i(vatp) i(vatn) i(v.xref.vm1)
+
+.control
+set num_threads=1
+* control variables live in the const plot (declared before the first analysis)
+let dvw = 5e-3
+let vddv = 0
+let hv = 0
+let idac0 = 0
+let idac255 = 0
+let lsb = 0
+let lsb_na = 0
+let ok = 1
+let lo = 0
+let hi = 0
+let mid = 0
+let dlo = 0
+let dhi = 0
+let dmid = 0
+let nstep = 0
+let ibal = 0
+let ibal_na = 0
+let bal_code = 0
+let sgn = 1
+let pass = 0
+let ixr = 0
+let tplus = 0
+let tminus = 0
+let eplus = 0
+let eminus = 0
+let etot = 0
+let aplus = 0
+let aminus = 0
+let lplus = 0
+let lminus = 0
+let dvplus = 0
+let dvminus = 0
+* outputs of benches/release_measure.ng
+let m_ok = 0
+let m_trel = 0
+let m_dvend = 0
+let m_unsettled = 0
+let m_tset = 0
+let m_tworst = 0
+let m_nedge = 0
+let m_nall = 0
+let m_tlast = 0
+
+* ---- the planted offsets: stages 0-3 lean to "1", stages 4-7 to "0" ----
+let dvp = dvw
+let dvm = -dvw
+alter @n.xring.xns0.nsg13_lv_nmos[delvto] = $&dvm
+alter @n.xring.xns1.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.xns2.nsg13_lv_nmos[delvto] = $&dvm
+alter @n.xring.xns3.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.xns4.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.xns5.nsg13_lv_nmos[delvto] = $&dvm
+alter @n.xring.xns6.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.xns7.nsg13_lv_nmos[delvto] = $&dvm
+let dvw_mv = dvw*1e3
+echo "wave_dvw_mv = $&dvw_mv"
+
+* ---- the DAC's LSB (DC, ring held in reset) ----
+op
+let iref_op_ua = i(v.xref.vm1)*1e6
+echo "iref_op_ua = $&iref_op_ua"
+if iref_op_ua lt 0.5
+  echo "wave: ERROR the reference is below 0.5 uA at the operating point; no figure"
+  let ok = 0
+end
+let vddv = v(vdd)
+let hv = vddv/2
+alter vc7 dc = 0
+op
+let idac0 = i(vatp) - i(vatn)
+alter vc0 dc = $&vddv
+alter vc1 dc = $&vddv
+alter vc2 dc = $&vddv
+alter vc3 dc = $&vddv
+alter vc4 dc = $&vddv
+alter vc5 dc = $&vddv
+alter vc6 dc = $&vddv
+alter vc7 dc = $&vddv
+op
+let idac255 = i(vatp) - i(vatn)
+let lsb = (idac255 - idac0)/255
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+alter vc6 dc = 0
+if lsb le 0
+  echo "wave: ERROR the DAC's LSB is not positive; no figure"
+  let ok = 0
+end
+let lsb_na = lsb*1e9
+echo "wave_lsb_na = $&lsb_na"
+
+* ---- bisection on I_x: the sign of v(qa) - v(qb) at 520 ns ----
+let lo = -256e-9
+let hi = 256e-9
+alter ix dc = $&lo
+tran 0.2n 520n 0 1n
+let dlo = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+alter ix dc = $&hi
+tran 0.2n 520n 0 1n
+let dhi = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+if dlo ge 0
+  echo "wave: ERROR the ring decides 1 at I_x = -256 nA: the bracket does not hold the balance"
+  let ok = 0
+end
+if dhi le 0
+  echo "wave: ERROR the ring decides 0 at I_x = +256 nA: the bracket does not hold the balance"
+  let ok = 0
+end
+while (hi - lo) gt (lsb/64)
+  if ok eq 0
+    break
+  end
+  let mid = (lo + hi)/2
+  alter ix dc = $&mid
+  tran 0.2n 520n 0 1n
+  let dmid = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
+  if dmid gt 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let nstep = nstep + 1
+end
+let ibal = (lo + hi)/2
+let ibal_na = ibal*1e9
+if ok eq 1
+  let bal_code = 128 + ibal/lsb
+  echo "wave_bisection_steps = $&nstep"
+  echo "wave_ibal_na = $&ibal_na"
+  echo "wave_bal_code = $&bal_code"
+end
+
+* ---- balance + 1 LSB and balance - 1 LSB, each released for 2 us ----
+* the figures of each release come from benches/release_measure.ng (its header defines them)
+let m_tworst = 0
+let sgn = 1
+let pass = 0
+while pass lt 2
+  if ok eq 0
+    break
+  end
+  let ixr = ibal + sgn*lsb
+  alter ix dc = $&ixr
+  tran 0.2n 2020n 0 1n
+  source benches/release_measure.ng
+  if m_ok eq 0
+    echo "wave: ERROR rel does not rise and stay high in the release; no figure"
+    let ok = 0
+    break
+  end
+  if m_unsettled gt 0
+    echo "wave: unsettled at 2020 ns (I_x = balance + $&sgn LSB)"
+  end
+  if sgn gt 0
+    let tplus = m_tset*1e9
+    let eplus = m_nedge
+    let aplus = m_nall
+    let lplus = m_tlast*1e9
+    let dvplus = m_dvend*1e3
+  else
+    let tminus = m_tset*1e9
+    let eminus = m_nedge
+    let aminus = m_nall
+    let lminus = m_tlast*1e9
+    let dvminus = m_dvend*1e3
+  end
+  let sgn = -1
+  let pass = pass + 1
+end
+if ok eq 1
+  let tdec_ns = m_tworst*1e9
+  let etot = eplus + eminus
+  echo "wave_t_plus_ns = $&tplus"
+  echo "wave_t_minus_ns = $&tminus"
+  echo "wave_edges_plus = $&eplus"
+  echo "wave_edges_minus = $&eminus"
+  echo "wave_edges_all_plus = $&aplus"
+  echo "wave_edges_all_minus = $&aminus"
+  echo "wave_t_last_edge_plus_ns = $&lplus"
+  echo "wave_t_last_edge_minus_ns = $&lminus"
+  echo "wave_end_dv_plus_mv = $&dvplus"
+  echo "wave_end_dv_minus_mv = $&dvminus"
+  echo "wave_t_decide_ns = $&tdec_ns"
+  echo "wave_edges = $&etot"
+else
+  echo "wave: no figure printed (see the errors above)"
+end
+.endc
+.end
