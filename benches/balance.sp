@@ -125,44 +125,13 @@ echo "lsb_na = $&lsb_na"
 echo "idac128_na = $&idac128_na"
 
 * ---- bisection on I_x: the sign of v(qa) - v(qb) at the end of the release ----
-let lo = -256e-9
-let hi = 256e-9
-alter ix dc = $&lo
-tran 0.2n 525n 0 1n
-let dlo = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-alter ix dc = $&hi
-tran 0.2n 525n 0 1n
-let dhi = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-if dlo ge 0
-  echo "balance: ERROR the ring decides 1 at I_x = -256 nA: the bracket does not hold the balance"
-  let ok = 0
-end
-if dhi le 0
-  echo "balance: ERROR the ring decides 0 at I_x = +256 nA: the bracket does not hold the balance"
-  let ok = 0
-end
-let nstep = 0
-while (hi - lo) gt (lsb/64)
-  if ok eq 0
-    break
-  end
-  let mid = (lo + hi)/2
-  alter ix dc = $&mid
-  tran 0.2n 525n 0 1n
-  let dmid = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-  if dmid gt 0
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let nstep = nstep + 1
-end
-let ibal = (lo + hi)/2
-let ibal_na = ibal*1e9
-let bal_code = 128 + ibal/lsb
+set bis_tend = 525n
+set bis_name = balance
+source benches/bisect_ix.ng
 echo "bisection_steps = $&nstep"
 
 if ok eq 1
+  let bal_code = 128 + ibal/lsb
   echo "ibal_na = $&ibal_na"
   echo "bal_code = $&bal_code"
 else

@@ -6,7 +6,7 @@
 * the code pins are driven through 1 kohm. I_x is a bench current source into tp (same sign as the
 * DAC's tp), never part of the macro.
 
-* Figure printed (definition of decide.t_decide_ns): bisection on I_x (DAC at code 128) to within
+* Figure printed (definition of decide.t_decide_ns): bisection on I_x (benches/bisect_ix.ng) (DAC at code 128) to within
 * LSB/64 finds the balance current; LSB = (I_dac(255) - I_dac(0))/255 with I_dac = I(tp) - I(tn)
 * measured through 0 V sources at the DAC's outputs; with I_x at balance + 1 LSB and at balance
 * - 1 LSB, the time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2 and staying there to the
@@ -138,50 +138,21 @@ echo "lsb_na = $&lsb_na"
 echo "idac128_na = $&idac128_na"
 
 * ---- bisection on I_x: the sign of v(qa) - v(qb) at the end of the release ----
-let lo = -256e-9
-let hi = 256e-9
-alter ix dc = $&lo
-tran 0.2n 525n 0 1n
-let dlo = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-alter ix dc = $&hi
-tran 0.2n 525n 0 1n
-let dhi = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-if dlo ge 0
-  echo "decide: ERROR the ring decides 1 at I_x = -256 nA: the bracket does not hold the balance"
-  let ok = 0
+set bis_tend = 525n
+set bis_name = decide
+source benches/bisect_ix.ng
+if ok eq 1
+  let bal_code = 128 + ibal/lsb
+  echo "bisection_steps = $&nstep"
+  echo "ibal_na = $&ibal_na"
+  echo "bal_code = $&bal_code"
 end
-if dhi le 0
-  echo "decide: ERROR the ring decides 0 at I_x = +256 nA: the bracket does not hold the balance"
-  let ok = 0
-end
-let nstep = 0
-while (hi - lo) gt (lsb/64)
-  if ok eq 0
-    break
-  end
-  let mid = (lo + hi)/2
-  alter ix dc = $&mid
-  tran 0.2n 525n 0 1n
-  let dmid = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-  if dmid gt 0
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let nstep = nstep + 1
-end
-let ibal = (lo + hi)/2
-let ibal_na = ibal*1e9
-let bal_code = 128 + ibal/lsb
-echo "bisection_steps = $&nstep"
-echo "ibal_na = $&ibal_na"
-echo "bal_code = $&bal_code"
 
 * ---- decision time at balance + 1 LSB and balance - 1 LSB ----
 let tdec = 0
 let sgn = 1
 let pass = 0
-while pass lt 2
+while (pass lt 2) & (ok eq 1)
   let ixr = ibal + sgn*lsb
   alter ix dc = $&ixr
   tran 0.2n 525n 0 1n
@@ -212,14 +183,16 @@ echo "t_plus_ns = $&tplus"
 echo "t_minus_ns = $&tminus"
 
 * ---- R3: |v(n0) - v(n4)| in the first 5 ns after release, at balance ----
-alter ix dc = $&ibal
-tran 0.2n 60n 0 0.1n
-let iv = vector(length(time))
-let relb = v(rel) lt hv
-let trel = time[vecmax(relb*iv)]
-let win = (time ge trel) * (time le (trel + 5e-9))
-let r3 = vecmax(abs(v(xring.n0) - v(qb))*win)*1e3
-echo "r3_dv_mv = $&r3"
+if ok eq 1
+  alter ix dc = $&ibal
+  tran 0.2n 60n 0 0.1n
+  let iv = vector(length(time))
+  let relb = v(rel) lt hv
+  let trel = time[vecmax(relb*iv)]
+  let win = (time ge trel) * (time le (trel + 5e-9))
+  let r3 = vecmax(abs(v(xring.n0) - v(qb))*win)*1e3
+  echo "r3_dv_mv = $&r3"
+end
 
 if ok eq 1
   let tdec_ns = tdec*1e9

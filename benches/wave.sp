@@ -180,39 +180,9 @@ let lsb_na = lsb*1e9
 echo "wave_lsb_na = $&lsb_na"
 
 * ---- bisection on I_x: the sign of v(qa) - v(qb) at 520 ns ----
-let lo = -256e-9
-let hi = 256e-9
-alter ix dc = $&lo
-tran 0.2n 520n 0 1n
-let dlo = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-alter ix dc = $&hi
-tran 0.2n 520n 0 1n
-let dhi = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-if dlo ge 0
-  echo "wave: ERROR the ring decides 1 at I_x = -256 nA: the bracket does not hold the balance"
-  let ok = 0
-end
-if dhi le 0
-  echo "wave: ERROR the ring decides 0 at I_x = +256 nA: the bracket does not hold the balance"
-  let ok = 0
-end
-while (hi - lo) gt (lsb/64)
-  if ok eq 0
-    break
-  end
-  let mid = (lo + hi)/2
-  alter ix dc = $&mid
-  tran 0.2n 520n 0 1n
-  let dmid = v(qa)[length(v(qa))-1] - v(qb)[length(v(qb))-1]
-  if dmid gt 0
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let nstep = nstep + 1
-end
-let ibal = (lo + hi)/2
-let ibal_na = ibal*1e9
+set bis_tend = 520n
+set bis_name = wave
+source benches/bisect_ix.ng
 if ok eq 1
   let bal_code = 128 + ibal/lsb
   echo "wave_bisection_steps = $&nstep"
