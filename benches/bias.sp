@@ -1,8 +1,11 @@
 * bias bench: ref + bias, each output into a bench-local stand-in for its next stage's master diode.
+* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
+* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
 * Prints ibias_ua (figure bias.ibias_ua): the current out of bias.ibn into the ring's NMOS master diode,
 * through a 0 V ammeter, mean over 90-100 us of a 100 us transient that starts with vdd ramping
-* 0 -> {vdd} in 10 us (no .op start).  Also prints ibp_ua, idac_ua, the ref branch current, the
-* start-up leg's current into the loop (R7, startup_leak_na, mean 90-100 us) and margin = 1.386/ibias.
+* 0 -> {vdd} in 10 us (its start is the operating point at vdd = 0, all currents zero).  Also
+* prints ibp_ua, idac_ua, the ref branch current, the start-up leg's current into the loop (R7,
+* startup_leak_na, mean 90-100 us) and margin = 1.386/ibias.
 .param tr=10u
 Vdd vdd 0 PWL(0 0 {tr} {vdd})
 Xref vdd 0 pb pc ref

@@ -1,4 +1,6 @@
 * dacbias bench (not a locked row): idac's temperature law at the corner's process, one ngspice run.
+* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
+* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
 * ref + bias + the loads of benches/bias.sp; for each of -40, 27, 85 C (set temp, then a 100 us
 * transient from the 10 us supply ramp) the mean idac over 90-100 us, and idac * R_rppd relative to
 * 27 C, R_rppd(T) read from a bench-local rppd (same w) biased at 0.1 V.  The tracking law (R8) wants

@@ -1,4 +1,6 @@
 * refloop bench (figure refloop.gain_margin_db, R5, R9): the self-biased loops of ref and bias at their
+* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
+* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
 * operating point.  ref has one (the beta multiplier) and, inside it, a local loop through its NMOS
 * cascodes' gate (vc -> Mc2 -> pc -> PMOS mirror -> vc); bias has none (its NMOS gates and CTAT follower
 * are driven from the reference, see cells/bias.spice), so the figure is the smaller of ref's two margins.

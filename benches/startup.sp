@@ -1,4 +1,6 @@
 * startup bench (figure startup.t90_us, R4, R9): ref + bias + their loads; vdd ramps linearly
+* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
+* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
 * 0 -> {vdd} in 10 us from t = 0 (PWL), transient to 100 us, no .op start (uic).
 * For each of the ref branch current (ammeter Vm1 in ref), ibn and idac: the LAST upward crossing of
 * 90 % of its value at 100 us (ngspice meas ... rise=last).  t90_us = the latest of the three, or 1000
