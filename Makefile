@@ -2,7 +2,7 @@
 #   make demo    the whole macro at typical: 16 releases, bits and supply current
 #   make check   what CI runs: build, the measurement scripts' tests, then `signoff run` on
 #                every configuration in signoff/ (only SIGNOFF PASS is signed off)
-# Longer runs whose results are recorded under docs/runs/ (failures too):
+# Longer runs whose results are recorded under doc/runs/ (failures too):
 #   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
 
@@ -20,6 +20,7 @@ build:
 
 test:
 	$(PYTHON) -m pytest -q tests
+	tclsh tests/all.tcl
 
 signoff:
 	@for c in $(CONFIGS); do \
@@ -33,7 +34,7 @@ demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
 
 # rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.py; the
-# record is docs/runs/rho_tt.md (updated by hand from the printed figures).
+# record is doc/runs/rho_tt.md (updated by hand from the printed figures).
 rho:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast -j 3 | tee build/noise.log

@@ -19,7 +19,7 @@
 *   DAC start-up assist.  The DAC's master and units hang ~25 pF of gate on the idac line (855 units
 *        of 20 um2, sized for matching), and at power-up that line rises with vdd; idac alone (0.5 uA)
 *        then slews it down to its operating point in ~25 us at slow, and the first releases after
-*        the ramp saw no trim at all (function at slow, first cycle wrong; docs/notes).  XPD, a small
+*        the ramp saw no trim at all (function at slow, first cycle wrong; doc/notes).  XPD, a small
 *        PMOS on the idac line, compares the DAC master's current (scaled ~40x) with XND's ~9 nA
 *        (a long copy of the leg): while the line is high XPD is off, xd is low, xa high, and XNA
 *        pulls the line down at a few uA; once the master conducts, xd rises to vdd and XNA is off.

@@ -17,7 +17,7 @@
 * THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; MMAST is the same device
 * with m = NMAST = 600, so I_u = idac/600 (0.83 nA at idac = 0.5 uA: LSB = 2*I_u = 1.69 nA at tt,
 * 0.21 uA into the ring in all). Sized from the ring's two numbers at tt (schematic; the recorded
-* run "rho at tt" under docs/runs, `make rho`: balance over 20 mismatch samples and the noise bench):
+* run "rho at tt" under doc/runs, `make rho`: balance over 20 mismatch samples and the noise bench):
 *   sigma_noise = 11.12 nA (an estimate from .noise at the metastable point),
 *   sigma_mm    = 36.9 nA (sample deviation of the balance current), rho = 3.32.
 * LSB <= sigma_noise/6: 1.69 nA (1.683 nA mean over the 20 samples) gives

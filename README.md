@@ -61,7 +61,7 @@ Rows of the project's own (cases from a second review of the plan), same run:
 Other figures of the same run: nominal balance code 126.6 at tt (`decide`; 127.5 is mid-code),
 flip code 127 and 6.11 / 6.16 / 6.16 / 6.11 uA at codes 0 / 127 / 128 / 255 (`supply`), LSB 1.69 nA
 at tt (`decide`). The ring's noise current is **an estimate from `.noise`** at the metastable point:
-11.1 nA at tt (`noise`, docs/runs/rho_tt.md); over 20 mismatch samples the balance current's sigma
+11.1 nA at tt (`noise`, doc/runs/rho_tt.md); over 20 mismatch samples the balance current's sigma
 is 36.9 nA, so rho = 3.32 (schematic, recorded run `make rho`), and the DAC's LSB is sigma_noise/6.6.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Today the last line is
@@ -82,7 +82,7 @@ fault that the start-up row does not catch, kept as a listed miss).
     make demo     # the whole macro at typical: 16 releases, each bit, and the supply current
     make check    # what CI runs: build, the measurement scripts' tests, then signoff run
 
-`make rho` and `make tracking` are longer runs whose results are recorded under `docs/runs/`
+`make rho` and `make tracking` are longer runs whose results are recorded under `doc/runs/`
 (failures too). `.ci/run` is CI: it installs what it uses, prints `signoff/pending`, runs
 `make check` and prints each bench's minutes.
 
@@ -95,7 +95,7 @@ fault that the start-up row does not catch, kept as a listed miss).
 | `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows |
 | `signoff/pending` | every row not met and every part not built yet |
 | `tests/` | the measurement scripts' tests (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `docs/review.md` | the design review's findings R1-R16 and the test or run that answers each |
+| `doc/review.md` | the design review's findings R1-R16 and the test or run that answers each |
 | `doc/design_review.rst` | cases from a second review of the plan |
-| `docs/notes/` | each design failure met, its cause and fix |
-| `docs/runs/` | recorded runs: rho at tt, settling of mismatch samples, temperature tracking |
+| `doc/notes/` | each design failure met, its cause and fix |
+| `doc/runs/` | recorded runs: rho at tt, settling of mismatch samples, temperature tracking |
