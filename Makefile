@@ -10,7 +10,7 @@ PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check demo rho tracking clean
+.PHONY: all build test signoff check demo rho tracking attribution drift clean
 
 all: build
 
@@ -45,6 +45,13 @@ rho:
 tracking:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
+
+# single-device plants of the four mismatch terms at -40, 27 and 85 C, tt and slow, three
+# processes a corner; record: doc/runs/attribution.md
+attribution:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner tt,slow --at part=1,2,3 -j 3 | tee build/attribution_sim.log
+	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
 
 clean:
 	rm -rf build
