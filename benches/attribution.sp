@@ -211,43 +211,41 @@ foreach tc 27 -40 85
   let idx = 1
   while idx le $nd
     let pidx = idx - 3*floor((idx - 1)/3)
-    if (part gt 0.5) and (pidx ne part)
-      let idx = idx + 1
-      continue
-    end
-    set dv = n.$pdev[$&idx].nsg13_lv_$ptyp[$&idx]
-    let area = @{$dv}[w]*@{$dv}[l]*@{$dv}[mult]*1e12
-    let kt = 1
-    while kt le 4
-      set term = $terms[$&kt]
-      let sig = $psig[$&kt]
-      if kt eq 1
-        let sig = $pavt[$&idx]/sqrt(area)
-      end
-      if kt eq 2
-        let sig = $pafu[$&idx]/sqrt(area)
-      end
-      let nom = @{$dv}[$term]
-      foreach sg 1 -1
-        let val = nom + $sg*sig
-        alter @{$dv}[$term] = $&val
-        source benches/plant_shift.ng
-        alter @{$dv}[$term] = $&nom
-        if ps_ok eq 0
-          let ok = 0
+    if (part lt 0.5) or (pidx eq part)
+      set dv = n.$pdev[$&idx].nsg13_lv_$ptyp[$&idx]
+      let area = @{$dv}[w]*@{$dv}[l]*@{$dv}[mult]*1e12
+      let kt = 1
+      while kt le 4
+        set term = $terms[$&kt]
+        let sig = $psig[$&kt]
+        if kt eq 1
+          let sig = $pavt[$&idx]/sqrt(area)
+        end
+        if kt eq 2
+          let sig = $pafu[$&idx]/sqrt(area)
+        end
+        let nom = @{$dv}[$term]
+        foreach sg 1 -1
+          let val = nom + $sg*sig
+          alter @{$dv}[$term] = $&val
+          source benches/plant_shift.ng
+          alter @{$dv}[$term] = $&nom
+          if ps_ok eq 0
+            let ok = 0
+            break
+          end
+          let shift_na = (ps_ibal - ibal)*1e9
+          let sig_out = sig
+          echo "attr $pdev[$&idx] $term $sg $tc $&shift_na $&sig_out"
+        end
+        if ok eq 0
           break
         end
-        let shift_na = (ps_ibal - ibal)*1e9
-        let sig_out = sig
-        echo "attr $pdev[$&idx] $term $sg $tc $&shift_na $&sig_out"
+        let kt = kt + 1
       end
       if ok eq 0
         break
       end
-      let kt = kt + 1
-    end
-    if ok eq 0
-      break
     end
     let idx = idx + 1
   end
