@@ -149,7 +149,7 @@ foreach tc 27 -40 85
 
 * reference and LSB at this temperature
   op
-  let part = v(npart)
+  let part = floor(v(npart) + 0.5)
   let iref = i(v.xref.vm1)*1e6
   if iref lt 0.5
     echo "attribution: ERROR the reference is below 0.5 uA at $tc C; no figure"

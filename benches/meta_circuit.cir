@@ -50,6 +50,22 @@ Cbit bit 0 2f
 * ---- pi-mode sum (bench, noiseless) ----
 Bs s 0 V = (v(xring.n0) - v(xring.n1) + v(xring.n2) - v(xring.n3) + v(qb) - v(qa) + v(xring.n6) - v(xring.n7))/8
 
+* ---- loop hold at n7 (off unless a bench sets Vkhold) ----
+* Bhold puts a current into n7 that follows S - Sref at DC only (Rhf, Chf: a 1e12 s low-pass), so
+* the pi mode is held while every other mode stays the ring's own; a bench moves Vsref until the
+* hold current is zero. Vkhold is the gain in A/V.
+Vkhold nkhold 0 0
+Vsref nsref 0 0
+Rhf s shf 1
+Chf shf 0 1e12
+Bhold 0 xring.n7 I = v(nkhold)*(v(shf) - v(nsref))
+
+* probe into n0 for the mode's own band (ac 0 unless a bench sets it)
+Iprobe 0 xring.n0 dc 0 ac 0
+
+* temperature, read by the control block
+Btemp ntemp 0 V = temper
+
 * ---- the metastable point: all eight nodes at one value ----
 .nodeset v(xring.n0)={0.55*vdd} v(xring.n1)={0.55*vdd} v(xring.n2)={0.55*vdd} v(xring.n3)={0.55*vdd}
 .nodeset v(qb)={0.55*vdd} v(qa)={0.55*vdd} v(xring.n6)={0.55*vdd} v(xring.n7)={0.55*vdd}
