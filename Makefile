@@ -53,5 +53,21 @@ attribution:
 	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner tt,slow --at part=1,2,3 -j 3 | tee build/attribution_sim.log
 	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
 
+# one draw's balance code at 27, -40 and 85 C: 20 draws at tt, seeds 1-8 at slow and fast (their
+# process and supply), the nominal part at each, and the noise at each corner and temperature;
+# record: doc/runs/drift.md
+DRIFT := build/drift
+drift:
+	rm -rf $(DRIFT) && mkdir -p $(DRIFT)/drift
+	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast --at temp=-40,27,85 -j 3 | tee $(DRIFT)/noise_sim.log
+	cp -r build/signoff/chalbit.sim.noise/spec/noise $(DRIFT)/noise
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt,slow,fast -j 3 | tee $(DRIFT)/nominal_sim.log
+	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt --samples 20 -j 3 | tee $(DRIFT)/tt_sim.log
+	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner slow,fast --samples 8 -j 3 | tee $(DRIFT)/slowfast_sim.log
+	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
+	tclsh benches/drift.tcl $(DRIFT)/drift $(DRIFT)/noise | tee $(DRIFT)/drift.log
+
 clean:
 	rm -rf build
