@@ -1,0 +1,68 @@
+# Attribution of the balance current and its drift (schematic)
+
+## 1. Method
+
+One device of every kind is planted with one of the kit's four mismatch terms at a time, at +1
+and -1 of the kit's sigma as the kit draws it (delvto and factuo scaled by 1/sqrt(m W L), w 4 nm
+and l 2 nm once per instance), and the balance current into `tp` is found at 27, -40 and 85 C
+in one ngspice process (`reset`, `set temp`). All four terms are instance parameters of the PSP
+model and can be altered in a control block as `alter @{n.xring.xns0.nsg13_lv_nmos}[factuo]`
+(and `[w]`, `[l]`, `[delvto]`). On a 4 um x 4 um NMOS at 0.6 V, +1 mV of delvto moved the drain
+current by -0.91 %, factuo 1.01 by +1.0 %, w +10 % by +11.8 % and l +10 % by -7.6 %, and each
+value read back unchanged after the nominal was restored.
+
+The unplanted balance is bisected on the sign of the pi-mode sum S at the end of a 150 ns
+release, then refined to the root of S at the time where one LSB first gives 10 mV
+(`benches/balance_s.ng`). Each plant costs two releases that stop at that time: the first reads
+the shift from S's gain, the second closes it by a secant (`benches/plant_shift.ng`). A plant's
+coefficient a(T) is half the difference of its two signs. A group of N devices has an offset
+share sqrt(N) a(27) and a drift share sqrt(N) |a(T)/LSB(T) - a(27)/LSB(27)| in LSB. The groups'
+quadrature sum is compared with the spread of b(T) - b(27) over mismatch draws (`make drift`).
+The figures are computed by `benches/attribution.tcl` (tests in `tests/attribution.test`).
+
+## 2. Committed first ring (attempt 0)
+
+Run: `make attribution` on commit d892542 (bench of that commit, cells as committed before the
+redesign), schematic, nominal models of tt (1.2 V) and slow (ss, 1.08 V, rppd and capacitors
+worst case), three processes a corner, 376 to 378 releases a process, about 13 minutes. The Tcl step ran on
+b21c48d, and the closure against `doc/runs/drift.md`, attempt 0.
+
+The table gives each group's offset share at 27 C and its drift share to each end, at tt.
+
+| group (count) | offset, nA | share of sigma_mm^2 | to -40 C, LSB | to 85 C, LSB |
+|---|---|---|---|---|
+| NMOS starvers of stages 2-7 (6) | 28.13 | 45.3 % | 0.708 | 1.004 |
+| NMOS starvers of stages 0-1 (2) | 15.63 | 14.0 % | 0.887 | 0.709 |
+| master diodes of stages 0-1 (2) | 15.20 | 13.2 % | 0.906 | 0.727 |
+| NMOS switches XNI (8) | 15.22 | 13.3 % | 1.303 | 0.647 |
+| rel switches XNR (8) | 11.52 | 7.6 % | **4.256** | **1.743** |
+| PMOS switches XPI (8) | 8.33 | 4.0 % | 1.460 | 1.305 |
+| ties XT (4) | 5.10 | 1.5 % | 0.884 | 0.787 |
+| stage 0/1 PMOS copies (2) | 3.71 | 0.8 % | 0.344 | 0.290 |
+| reset pull-ups XPR (8) | 2.06 | 0.2 % | 0.309 | 0.396 |
+| every other group | < 0.8 | < 0.1 % | < 0.11 | < 0.08 |
+
+The groups below 0.8 nA are the master diode of stages 2-7, the PMOS starvers and their master,
+the dummies and their tails, the latch's input pair, a DAC unit (255) and the DAC master, and the
+bias block's ibn source, ibp sink and both idac legs. Within the groups, delvto carries most of
+every share. The terms of other kinds that reach 0.3 LSB are the copies' w (0.33 / 0.28 LSB),
+the ties' w (0.44 / 0.39), the rel switches' l (0.45 / 0.53), the PMOS switches' l and factuo
+(0.33 / 0.37 and 0.27 / 0.33) and the NMOS switches' l (0.30 / 0.09).
+
+The next table compares the sums with the draws.
+
+| figure | tt | slow |
+|---|---|---|
+| sigma_mm from the groups, nA | 41.78 | 36.85 |
+| drift to -40 C from the groups, LSB | 5.008 | 5.506 |
+| drift to 85 C from the groups, LSB | 2.842 | 2.934 |
+| drift spread of the draws to -40 C, LSB | 4.498 (20 draws) | 6.023 (8 draws) |
+| drift spread of the draws to 85 C, LSB | 2.480 | 2.782 |
+| groups over draws, -40 C / 85 C | 1.113 / 1.146 | 0.914 / 1.055 |
+
+The attribution stands at both corners: every ratio lies within 20 % of one. The rel switches
+carry 72 % of the cold drift variance at tt. The starvers and their diodes, which hold three
+quarters of sigma_mm, drift by 0.7 to 1.0 LSB a group, since at an inversion coefficient near 1
+their offset does not follow 1/R. The NMOS switches, which a saturated starver should hide, hold
+13 % of sigma_mm because each one sets its stack node's precharge (vdd - V_T) that the release
+dumps into the starver's drain.
