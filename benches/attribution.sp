@@ -65,15 +65,15 @@ set num_threads=1
 
 * plant list: path, type, count for delvto and factuo, count for w and l, the kit's delvto
 * and factuo coefficients (V.um, um), group; w and l draw 4 and 2 nm whatever the size
-set pdev = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xnr2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu0 xdac.xmmast xbias.xpn xbias.xno xbias.xnp xbias.xnf )
-set ptyp = ( nmos nmos nmos nmos pmos pmos pmos pmos nmos nmos pmos nmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
-set pnvt = ( 2 6 2 1 2 8 1 8 8 8 8 4 6 3 2 255 1 1 1 1 1 )
-set pnwl = ( 2 6 2 1 2 8 1 8 8 8 8 4 6 3 2 21845 1 1 1 1 1 )
-set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
-set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
+set pdev = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu0 xdac.xmmast xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+set ptyp = ( nmos nmos nmos nmos pmos pmos pmos pmos nmos pmos nmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
+set pnvt = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 255 1 1 1 1 1 )
+set pnwl = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 21845 1 1 1 1 1 )
+set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
+set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
 set terms = ( delvto factuo w l )
 set psig = ( 0 0 4e-9 2e-9 )
-set pgrp = ( starver01 starver27 diode01 diode27 copy01 pstarver pmaster pswitch nswitch relswitch pullup tie dummy dummytail latchpair dacunit dacmaster ibnsource ibpsink idacptat idacctat )
+set pgrp = ( starver01 starver27 diode01 diode27 copy01 pstarver pmaster pswitch nswitch pullup tie dummy dummytail latchpair dacunit dacmaster ibnsource ibpsink idacptat idacctat )
 
 * bench state, in the const plot
 let ok = 1
