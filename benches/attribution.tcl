@@ -44,6 +44,9 @@ proc attribution::read_log {log corner dataName} {
     if {[string first "no figure printed" $text] >= 0} {
         fail "$log: the bench gave no figure"
     }
+    if {[regexp -line {^(Error|ERROR)\y.*$|^.*(Timestep too small|simulation\(s\) aborted).*$} $text line]} {
+        fail "$log: ngspice failed: [string trim $line]"
+    }
     set lines 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]

@@ -36,6 +36,9 @@ proc drift::figures {log names} {
     if {[string first "no figure printed" $text] >= 0} {
         fail "$log: the bench gave no figure"
     }
+    if {[regexp -line {^(Error|ERROR)\y.*$|^.*(Timestep too small|simulation\(s\) aborted).*$} $text line]} {
+        fail "$log: ngspice failed: [string trim $line]"
+    }
     set result [dict create]
     foreach name $names {
         set found [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]

@@ -4,10 +4,10 @@
 .subckt ring vdd vss rel ibn ibp tp tn qa qb
 
 * ---- master diodes --------------------------------------------------------------------------
-* NMOS masters in weak inversion (W/L 16, IC ~0.1), the starvers' own geometry
-XMDN ibn ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMD0 tp tp vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMD1 tn tn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+* NMOS masters, the starvers' own geometry
+XMDN ibn ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD0 tp tp vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD1 tn tn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDP ibp ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * stage 0/1 copies of ibp, wide and long so that w and V_T draws are small fractions
 XC0 tp ibp vdd vdd sg13_lv_pmos w=3u l=40u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -19,49 +19,49 @@ XPR0 n0 rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1
 XPI0 n0 n7 sp0 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS0 sp0 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI0 n0 n7 x0 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS0 x0 tp vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS0 x0 tp vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 1
 XPR1 n1 rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI1 n1 n0 sp1 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS1 sp1 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI1 n1 n0 x1 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS1 x1 tn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS1 x1 tn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 2
 XPR2 n2 rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI2 n2 n1 sp2 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS2 sp2 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI2 n2 n1 x2 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS2 x2 ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS2 x2 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 3
 XPR3 n3 rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI3 n3 n2 sp3 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS3 sp3 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI3 n3 n2 x3 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS3 x3 ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS3 x3 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 4 (qb)
 XPR4 qb rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI4 qb n3 sp4 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS4 sp4 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI4 qb n3 x4 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS4 x4 ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS4 x4 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 5 (qa)
 XPR5 qa rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI5 qa qb sp5 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS5 sp5 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI5 qa qb x5 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS5 x5 ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS5 x5 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 6
 XPR6 n6 rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI6 n6 qa sp6 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS6 sp6 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI6 n6 qa x6 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS6 x6 ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS6 x6 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage 7
 XPR7 n7 rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPI7 n7 n6 sp7 vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPS7 sp7 ibp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI7 n7 n6 x7 vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNS7 x7 ibn vss vss sg13_lv_nmos w=24u l=1.5u ng=2 m=1 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XNS7 x7 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- starver-gate decoupling ----------------------------------------------------------------
 XCG0 vdd tp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

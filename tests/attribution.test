@@ -10,7 +10,8 @@
 # attribution_swapped: the same results in one log, gb listed first: the same figures.
 # The rest must fail: a missing sign, a garbled number, a log that gave no figure, a line
 # printed twice, unplanted balances that differ between parts, results with no plant line, a
-# zero LSB, a missing log, no run folder, no folder, and a drift log without a spread.
+# zero LSB, a missing log, no run folder, no folder, an ngspice error in a log, and a drift log
+# without a spread.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -92,6 +93,7 @@ foreach {name case pattern} {
     3.8 attribution_missing_log      {missing run log}
     3.9 attribution_empty            {no run folder}
     3.10 attribution_nothere         {missing folder}
+    3.13 attribution_ngspice_error   {ngspice failed}
 } {
     test attribution-$name "fails: $case" -body {
         lassign [run_script [file join $cases $case]] code output

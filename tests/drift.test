@@ -10,7 +10,8 @@
 # drift_nine: draws 1-8 alike (z 0.1 at -40 C), draw 9 at -0.3: draw 9 counts for the worst of
 #   all draws but not for seeds 1-8.
 # The rest must fail: no noise run at 85 C, a garbled number, a missing or repeated figure, a
-# log that gave no figure, one draw only, a zero or nan sigma, and a folder of no known name.
+# log that gave no figure, one draw only, a zero or nan sigma, a folder of no known name, and an
+# ngspice error in a log.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -95,6 +96,7 @@ foreach {name case pattern} {
     3.8 drift_bad_folder      {not a corner or a sample}
     3.9 drift_nan_noise       {not a number}
     3.10 drift_nothere        {missing folder}
+    3.11 drift_ngspice_error  {ngspice failed}
 } {
     test drift-$name "fails: $case" -body {
         lassign [run_script $case] code output
