@@ -14,6 +14,11 @@
 
 .param part = 0
 
+* Every operating point of the reset ring converges in gmin stepping with this shunt (10 pA per
+* volt on each node, alike on every ring node); without it some fell back to a pseudo-transient
+* that left the idac line 3 mV off and moved the balance by 0.2 nA.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 Vpart npart 0 {part}
 Rpart npart 0 1meg

@@ -11,6 +11,11 @@
 * Prints iref_op_ua_T, lsb_na_T, ibal_na_T and bal_code_T = 128 + ibal/LSB for T = 27, m40, 85;
 * benches/drift.tcl turns them into residuals in noise units.
 
+* Every operating point of the reset ring converges in gmin stepping with this shunt (10 pA per
+* volt on each node, alike on every ring node); without it some fell back to a pseudo-transient
+* that left the idac line 3 mV off and moved the balance by 0.2 nA.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 
 * reference and bias
