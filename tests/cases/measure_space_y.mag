@@ -1,0 +1,8 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 0 1000 100
+rect 200 170 800 210
+<< end >>
