@@ -6,17 +6,44 @@
 #   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
 
-PYTHON  ?= /usr/bin/python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= /usr/bin/python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+MAGIC      ?= magic
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS    := latch
 
-.PHONY: all build test signoff check demo rho tracking clean
+.PHONY: all build layout measure layout-png test signoff check demo rho tracking clean
 
 all: build
 
-# The blocks are hand-written SPICE read as they are; nothing is compiled yet.
-build:
-	@echo "build: SPICE sources need no compilation"
+# The blocks are hand-written SPICE read as they are; the drawn blocks are written to build/gds/.
+build: layout measure
+
+# One Magic script a drawn block; each run starts from an empty folder, so no stale cell is read.
+layout:
+	@for cell in $(LAYOUTS); do \
+	  rm -rf build/layout/$$cell build/gds/$$cell.gds; \
+	  mkdir -p build/layout/$$cell build/gds; \
+	  echo "== layout $$cell"; \
+	  ( cd build/layout/$$cell && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	      ../../../layout/$$cell.tcl </dev/null >magic.log 2>&1 ) \
+	    || { cat build/layout/$$cell/magic.log; exit 1; }; \
+	  grep "^$$cell:" build/layout/$$cell/magic.log; \
+	  test -s build/gds/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; \
+	done
+
+# Substrate-tie distance (LU.b) and wide-metal spaces of each drawn block, printed.
+measure: layout
+	@for cell in $(LAYOUTS); do tclsh layout/measure.tcl build/gds/$$cell.gds $$cell || exit 1; done
+
+# The committed pictures of the layouts (doc/layout_CELL.png), made again after a change.
+layout-png: layout
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds $$cell doc/layout_$$cell.png; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
