@@ -117,10 +117,11 @@ proc draw::cell_terminals {def} {
         edit
         select cell draw_probe
         edit
-        box values 0 0 0 0
-        set message [findlabel $name]
-        lassign [box values] x1 y1 x2 y2
-        if {$x1 != 0 || $y1 != 0 || $x2 != 0 || $y2 != 0} {
+        # findlabel leaves the box where it was when the label is missing
+        box values 9999 9999 9999 9999
+        findlabel $name
+        lassign [box values] x1 y1
+        if {$x1 != 9999 || $y1 != 9999} {
             lappend found $name [list $x1 $y1]
         }
     }

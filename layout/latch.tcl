@@ -21,12 +21,13 @@ set edge_bottom -1.8
 set well_bottom  3.95
 set well_top     6.3
 
-# channel tracks on Metal3
+# channel tracks on Metal3: each output lies between clkb and its own SR output, so that outm and
+# outp see mirror-image neighbours
 set track_x      1.2
-set track_clkb   1.7
+set track_bit    1.7
 set track_outm   2.2
-set track_outp   2.7
-set track_bit    3.2
+set track_clkb   2.7
+set track_outp   3.2
 set track_bitb   3.7
 
 # gate columns: distance from the axis
