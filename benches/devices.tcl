@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------------------------
+# devices.tcl: a cell's schematic device names in its simulated netlist
+# ----------------------------------------------------------------------------------------------
+# Usage: tclsh devices.tcl NETLIST CELL SCHEMATIC OUT NAME ...
+# Writes OUT, an ngspice script of lines "set dev_NAME = INSTANCE", so that a bench can reach a
+# device of an extracted cell, whose instances Magic numbers anew, as @n.xring.{$dev_xns0}....
+# A device is known by its model, gate, bulk, the pair of its other two nets, W and L. A name
+# that finds no device, or more than one, in either netlist is an error, and OUT is not written.
+
+proc fail {message} {
+    puts stderr "devices: $message"
+    exit 1
+}
+
+proc read_lines {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach raw [split $text \n] {
+        set line [string trim [regsub {\$.*$} $raw ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# SPICE number with a scale suffix
+proc number {text} {
+    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower $text]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        return ""
+    }
+    foreach {name scale} $scales {
+        if {[string match "${name}*" $suffix]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    if {$suffix ne ""} {
+        return ""
+    }
+    return [expr {double($mantissa)}]
+}
+
+# instance name -> key, for the kit's MOS devices inside .subckt CELL
+proc mos_devices {path cell} {
+    set inside 0
+    set found 0
+    set devices [dict create]
+    foreach line [read_lines $path] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set head [lindex $words 0]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* $head]} {
+            continue
+        }
+        set model [lindex $words 5]
+        if {![string match sg13_*mos $model]} {
+            continue
+        }
+        lassign [lrange $words 1 4] drain gate source bulk
+        set w ""
+        set l ""
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^w=(.+)$} $word -> value]} {
+                set w [number $value]
+            }
+            if {[regexp {^l=(.+)$} $word -> value]} {
+                set l [number $value]
+            }
+        }
+        if {$w eq "" || $l eq ""} {
+            fail "$path: $head has no plain W and L"
+        }
+        set pair [lsort [list $drain $source]]
+        set key [list $model $gate $bulk $pair [format %.4g $w] [format %.4g $l]]
+        dict set devices $head $key
+    }
+    if {$found != 1} {
+        fail "$path: no single .subckt $cell"
+    }
+    return $devices
+}
+
+proc matches {devices key} {
+    set names {}
+    dict for {name other} $devices {
+        if {$other eq $key} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+if {$argc < 5} {
+    fail "usage: tclsh devices.tcl NETLIST CELL SCHEMATIC OUT NAME ..."
+}
+lassign $argv netlist cell schematic out
+set simulated [mos_devices $netlist $cell]
+set drawn [mos_devices $schematic $cell]
+
+set lines [list "*ng_script" "* written by benches/devices.tcl from $netlist"]
+foreach name [lrange $argv 4 end] {
+    set name [string tolower $name]
+    if {![dict exists $drawn $name]} {
+        fail "$schematic: no device $name in $cell"
+    }
+    set key [dict get $drawn $name]
+    set twins [matches $drawn $key]
+    if {[llength $twins] != 1} {
+        fail "$schematic: $name is not told apart from [join $twins {, }] by its nets and size"
+    }
+    set found [matches $simulated $key]
+    if {[llength $found] != 1} {
+        fail "$netlist: [llength $found] devices match $name ($key)"
+    }
+    lappend lines "set dev_$name = [lindex $found 0]"
+}
+
+if {[catch {open $out w} channel]} {
+    fail "cannot write $out"
+}
+puts $channel [join $lines \n]
+close $channel
