@@ -1,21 +1,23 @@
 * dac: 8-bit binary-weighted differential trim current DAC (Chalbit, sg13_lv)
 *
 * Ports: vdd vss idac c0..c7 tp tn
-*   idac   the bias SINKS idac (tracking law, about 0.5 uA at tt) out of the PMOS master diode MMAST;
+*   idac   the bias SINKS idac (tracking law, about 0.5 uA at tt) out of the PMOS master diode (XMM0-XMM37);
 *   c0..c7 trim code pins (c7 = MSB), full-swing CMOS levels;
 *   tp, tn outputs: currents flow OUT of the DAC INTO the ring's stage-0 (tp) and stage-1 (tn)
 *          NMOS-starver master diodes (quiet DC nodes, a few hundred mV).
 *
-* Function: every unit source is a PMOS mirror of MMAST. Bit k has 2^k units (ONE instance with
-* m = 2^k, so the kit's 1/sqrt(m) mismatch scaling gives that bit's total the right spread; never one
-* instance across bits). Bit k's units go to tp when ck = 1 and to tn when ck = 0, so
+* Function: every unit source is a PMOS mirror of the master. Bit k has 2^k units, in instances of
+* at most 16 units (m <= 16 on the kit device; bits 4-7 repeat a 16-unit instance 1, 2, 4 and 8
+* times). The kit scales delvto and factuo by 1/sqrt(m) but draws w and l once per instance, so a
+* single m = 128 instance would move all of bit 7's units together in w and l (design review R23).
+* Never one instance across bits. Bit k's units go to tp when ck = 1 and to tn when ck = 0, so
 *   I(tp) - I(tn) = (2c - 255)*I_u,   I(tp) + I(tn) = 255*I_u,   LSB = 2*I_u,
 * zero tilt at mid-code, higher code => more current into tp => more ones. Both halves come from the
 * one current idac, so both follow its temperature law; both sides see the same switches, junctions
 * and wire, so capacitance and leakage are equal on tp and tn.
 *
-* THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; MMAST is the same device
-* with m = NMAST = 600, so I_u = idac/600 (0.83 nA at idac = 0.5 uA: LSB = 2*I_u = 1.69 nA at tt,
+* THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; the master diode is
+* NMAST = 600 such units (37 instances of 16 and one of 8, XMM0-XMM37), so I_u = idac/600 (0.83 nA at idac = 0.5 uA: LSB = 2*I_u = 1.69 nA at tt,
 * 0.21 uA into the ring in all). Sized from the ring's two numbers at tt (schematic; the recorded
 * run "rho at tt" under doc/runs, `make rho`: balance over 20 mismatch samples and the noise bench):
 *   sigma_noise = 11.12 nA (an estimate from .noise at the metastable point),
@@ -31,7 +33,8 @@
 * Sizes:
 *   units   W=1u L=20u: 20 um2 a unit, sigma_VT = 2.2 mV.um/sqrt(20 um2) = 0.49 mV; at 1 nA
 *           (IC ~ 0.2, gm/I ~ 25 /V) sigma(I_u)/I_u ~ 1.3 %; the 127/128 carry step then has a
-*           mismatch spread of sqrt(255)*1.3 % ~ 0.2 LSB (estimate, not simulated here).
+*           mismatch spread of sqrt(255)*1.3 % ~ 0.2 LSB (estimate; the trimstep bench measures the
+*           carries over mismatch draws).
 *           Long L also gives the unit an output resistance far above what the nA tilt needs, so
 *           no cascode: tp and tn sit at matched master-diode voltages, and the unit's drain moves
 *           only by their difference (a few mV) when its bit toggles.
@@ -50,28 +53,77 @@
 
 .subckt dac vdd vss idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn
 
-* master diode: NMAST = 600 units (sets I_u = idac/600)
-XMMAST idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=600 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cwpg idac vss 20f   $ wire-load estimate: gate line along 255 units
+* master diode: NMAST = 600 units (sets I_u = idac/600), 37 x 16 + 8
+XMM0  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM1  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM2  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM3  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM4  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM5  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM6  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM7  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM8  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM9  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM10 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM11 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM12 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM13 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM14 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM15 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM16 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM17 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM18 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM19 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM20 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM21 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM22 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM23 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM24 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM25 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM26 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM27 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM28 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM29 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM30 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM31 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM32 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM33 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM34 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM35 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM36 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM37 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gate line along the master and the 255 units
+xw_idac idac vss cparasitic c=20f
 
-* unit sources, one instance per bit, m = 2^k, drain node sk (the bit's switch pair source)
-XMU0 s0 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU1 s1 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=2   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU2 s2 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=4   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU3 s3 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=8   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU4 s4 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU5 s5 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=32  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU6 s6 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=64  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU7 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wire-load estimates on the bit nodes (grow with the bit's unit count)
-Cws0 s0 vss 1f
-Cws1 s1 vss 1f
-Cws2 s2 vss 1.5f
-Cws3 s3 vss 2f
-Cws4 s4 vss 3f
-Cws5 s5 vss 5f
-Cws6 s6 vss 9f
-Cws7 s7 vss 17f
+* unit sources, drain node sk (the bit's switch pair source); bits 4-7 in 16-unit instances
+XMU0   s0 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU1   s1 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2   s2 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3   s3 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4_0 s4 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5_0 s5 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5_1 s5 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6_0 s6 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6_1 s6 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6_2 s6 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6_3 s6 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_0 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_1 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_2 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_3 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_4 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_5 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_6 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7_7 s7 idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bit-node wire loads, grow with the bit's unit count
+xw_s0 s0 vss cparasitic c=1f
+xw_s1 s1 vss cparasitic c=1f
+xw_s2 s2 vss cparasitic c=1.5f
+xw_s3 s3 vss cparasitic c=2f
+xw_s4 s4 vss cparasitic c=3f
+xw_s5 s5 vss cparasitic c=5f
+xw_s6 s6 vss cparasitic c=9f
+xw_s7 s7 vss cparasitic c=17f
 
 * steering (NMOS, bulk at vss): bit k to tp through XSPk (gate ckd_k, high when ck = 1), to tn
 * through XSNk (gate ckb_k, high when ck = 0)
@@ -91,9 +143,9 @@ XSP6 tp ckd6 s6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=
 XSN6 tn ckb6 s6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XSP7 tp ckd7 s7 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XSN7 tn ckb7 s7 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* wire-load estimates on the outputs inside the DAC (equal on both sides)
-Cwtp tp vss 10f
-Cwtn tn vss 10f
+* output wire loads inside the DAC, equal on both sides
+xw_tp tp vss cparasitic c=10f
+xw_tn tn vss cparasitic c=10f
 
 * code inverters: ckb_k = NOT ck (complement), ckd_k = NOT ckb_k (buffered ck), same size
 XIB0N ckb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
