@@ -29,29 +29,29 @@
 *   pb to pc: a self-biased cascode.  Every mirror on pb/pc (M3 here, all PMOS copies in bias) runs at
 *   the same V_SD as M4, so copies are 1:1 per unit (PMOS unit 1u/2u, cascode unit 2u/0.5u, 0.2 uA).
 *
-*   Start-up (design review R4, R7): MSw1-3 (three 0.15u/40u PMOS in series, gates at vss, ~40-60 nA)
-*   pull su up; MSn (a copy of M1) pulls su to vss once the loop runs.  With zero current su is high and
-*   MS1 sinks ~2 uA from pc at tt and slow, which turns the PMOS mirror on.  At ff/85 C, though, MSn's
-*   own subthreshold leakage at V_GS = 0 holds su near 30 mV and the leg sinks only ~3 nA at zero loop
-*   current (est.: the leg alone at an operating point with vn = 0); there M2's own leakage at
-*   V_GS = 0 (about 0.1 uA a unit, est.) keeps zero current from being an operating point.
-*   Running, su sits a few mV above vss and MS1 (0.15u/10u at V_GS ~ 0) passes only leakage.
-*   On the schematic the loop also leaves zero current without the leg, since its gain at near-zero
-*   current is about K > 1 in weak inversion: with the leg cut (tests/faults/startup_leg_cut.patch on a
-*   copy) startup.t90_us is 5.45 / 12.45 / 4.53 us at tt / slow / fast, so on the schematic that row
-*   does not catch a cut leg.
+*   Start-up (design review R4, R7, R22): MSw1-3 (three 0.15u/40u PMOS in series, gates at vss,
+*   ~40-60 nA) pull su up; MSn and MSm (two 4u/0.5u in series on vn) pull it to vss once the loop
+*   runs.  With zero current su is high and MS1 sinks ~2 uA from pc at every corner, which turns the
+*   PMOS mirror on.  A single 10u/0.5u pull-down leaked as much as the pull-up at V_GS = 0 on ff at
+*   85 C and held su at 30 mV, so the leg sank ~3 nA there; the series pair leaks far less, and still
+*   sinks a fifth of M1's current once the loop runs.  Running, su sits 15-50 mV above vss and MS1
+*   (0.15u/10u) passes only leakage.  Near zero current the loop's own gain is about K > 1, so it
+*   also leaves the dead state on leakage where that is large enough: from the held dead state
+*   (benches/startdead.sp) a cut leg leaves the reference dead at slow.
 *
-*   Figures (schematic; signoff 1.6c, ngspice-45; 2026-12-24; signoff sim signoff/chalbit.toml
-*   bias startup refloop --corner tt,slow,fast):
+*   Figures (schematic; signoff 1.6c, ngspice-45; signoff sim signoff/chalbit.toml bias startup
+*   startdead refloop --corner tt,slow,fast; startup and startdead load the reference with the macro):
 *                          tt       slow     fast
-*     bias.ibias_ua        1.0004   0.7033   1.3306      (limits 0.99-1.01 at tt; 0.606-1.386)
-*     startup.t90_us       5.45     8.80     4.53        (limit 20)
-*     refloop margin, dB   9.94     9.79     10.44       (limit 6; loop gain 0.318 / 0.324 / 0.301)
-*     cascode loop, dB     17.75    17.57    18.12       (cas_margin_db; the figure takes the smaller)
-*     refloop ic_m1        0.057    0.053    0.061
+*     bias.ibias_ua        1.0004   0.7033   1.3315      (limits 0.99-1.01 at tt; 0.606-1.386)
+*     startup.t90_us       5.06     8.42     4.34        (limit 20)
+*     startdead.t90_us     0.058    0.073    0.062       (limit 20, from the held dead state)
+*     startdead leg, uA    2.27     1.91     1.96        (leg_dead_ua, at least 0.5)
+*     refloop margin, dB   9.94     9.83     10.44       (limit 6; loop gain 0.318 / 0.322 / 0.301)
+*     cascode loop, dB     17.75    17.62    18.11       (cas_margin_db; the figure takes the smaller)
+*     refloop ic_m1        0.057    0.053    0.062
 *     V_DS M1 / M2, mV     190/197  286/283  103/121     (vds_m1_mv / vds_m2_mv)
 *     Mc2 V_DS, M3c V_SD   429/658  200/384  658/919     (vds_mc2_mv / vsd_m3c_mv, mV)
-*     bias startup_leak_na 0.027    0.00003  1.68        (budget 10 at fast)
+*     bias startup_leak_na 0.052    0.0002   2.30        (budget 10 at fast)
 *
 *   Bench hooks (0 V sources; shorts in the layout):
 *     Vbrk  the loop's break point, between the M1 diode (vn) and the K-pair's gate (vng)  (refloop)
@@ -78,7 +78,9 @@ Vm1 d3 vc 0
 XMSw1 a1 vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSw2 a2 vss a1 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSw3 su vss a2 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSn su vn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* MSn, MSm: two in series, so that their leakage at V_GS = 0 stays below the pull-up at ff, 85 C
+XMSn su vn sx  vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSm sx vn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS1 dsu su vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Vsu pc dsu 0
 .ends ref
