@@ -6,11 +6,11 @@
 * the code pins are driven through 1 kohm. I_x is a bench current source into tp (same sign as the
 * DAC's tp), never part of the macro.
 
-* Figure printed (definition of decide.t_decide_ns): bisection on I_x (benches/bisect_ix.ng) (DAC at code 128) to within
+* Figure printed (definition of decide.t_decide_ns): bisection on I_x (benches/bisect_ix.ng), DAC at code 128, to within
 * LSB/64 finds the balance current; LSB = (I_dac(255) - I_dac(0))/255 with I_dac = I(tp) - I(tn)
 * measured through 0 V sources at the DAC's outputs; with I_x at balance + 1 LSB and at balance
 * - 1 LSB, the time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2 and staying there to the
-* end of the 500 ns release; the larger of the two:
+* end of the 500 ns release (benches/decide_measure.ng); the larger of the two:
 *   t_decide_ns   (1000 when either run is undecided at the end of the release)
 * Also printed, not locked: lsb_na, idac128_na (the DAC's own tilt at code 128), ibal_na (I_x at
 * balance), bal_code (nominal balance code 128 + ibal/LSB, R1: within +/-2 of 127.5 at tt),
@@ -156,26 +156,7 @@ while (pass lt 2) & (ok eq 1)
   let ixr = ibal + sgn*lsb
   alter ix dc = $&ixr
   tran 0.2n 525n 0 1n
-  let iv = vector(length(time))
-  let relb = v(rel) lt hv
-  let trel = time[vecmax(relb*iv)]
-  let ad = abs(v(qa) - v(qb))
-  let below = ad lt hv
-  let lastb = vecmax(below*iv)
-  if ad[length(ad)-1] lt hv
-    let tset = 1000e-9
-    echo "decide: undecided at the end of the release (I_x = balance + $&sgn LSB)"
-  else
-    let tset = time[lastb+1] - trel
-  end
-  if sgn gt 0
-    let tplus = tset*1e9
-  else
-    let tminus = tset*1e9
-  end
-  if tset gt tdec
-    let tdec = tset
-  end
+  source benches/decide_measure.ng
   let sgn = -1
   let pass = pass + 1
 end

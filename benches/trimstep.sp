@@ -8,7 +8,7 @@
 * What it simulates: the same circuit as the noise bench (schematic ref, bias, dac, ring and latch,
 * transistors with junction areas and estimated wire loads, not extracted; rel held high and clkb
 * low by bench sources through 1 kohm; I_x a bench current source into tp), nominal (no
-* mismatch), at the corner's process and supply but at 27 C whatever the corner's temperature (the
+* mismatch unless run with samples), at the corner's process and supply but at 27 C whatever the corner's temperature (the
 * configuration's row runs it with at = {temp = 27}).
 *   sigma_27_na     the noise current at the metastable point, AN ESTIMATE from .noise, computed as
 *                   in the noise bench: output noise of the pi-mode sum S (1 Hz to 100 GHz, rms)
@@ -16,15 +16,19 @@
 *   lsb_na          (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters, each
 *                   code an operating point with the pins at that code
 *   step_63_na, step_127_na, step_191_na   I_dac(c+1) - I_dac(c) at the three major carries
-*   step_max_na     the largest of the three
+*   step_max_na     the largest |step| of the three (a reversed step counts by its size)
+*   dnl_63_lsb, dnl_127_lsb, dnl_191_lsb, dnl_worst_lsb   step/LSB - 1 at each carry, and the
+*                   largest |DNL| (a project row holds it over 20 mismatch draws at tt)
 *   step_over_sigma figure trimstep.step_over_sigma: step_max_na / sigma_27_na (a project row
 *                   holds it to at most 1/4.5 = 0.2222 at every corner)
+* The figures after the DAC currents come from benches/trimstep_measure.ng.
 * The operating point is checked as in the noise bench (reference current >= 0.5 uA, the eight
 * nodes together within 25 mV, positive DC gain); no figure otherwise. Stages 0 and 1 run at a few %
 * more current than stages 2-7 at some corners, which leaves a period-4 pattern (13 mV on the ff
 * process at 27 C); a decided ring spreads by hundreds of mV.
-* What it does not do: no mismatch (the DAC's own mismatch steps come with --samples); the steps
-* at codes other than the three carries are not measured here (dacchar sweeps all 256 codes).
+* With --samples the DAC's and the ring's mismatch are drawn; a ring whose nodes then spread over
+* 25 mV gives no step_over_sigma, but the DAC figures still stand. The steps at codes other than
+* the three carries are not measured here (dacchar sweeps all 256 codes).
 
 * the circuit: ref, bias, dac, ring and latch at the metastable point (see the file's header)
 .include benches/meta_circuit.cir
@@ -125,35 +129,10 @@ while k lt 8
   let idc[k] = i(vatp) - i(vatn)
   let k = k + 1
 end
-let lsb = (idc[7] - idc[0])/255
-let s63 = idc[2] - idc[1]
-let s127 = idc[4] - idc[3]
-let s191 = idc[6] - idc[5]
-let lsb_na = lsb*1e9
-let step_63_na = s63*1e9
-let step_127_na = s127*1e9
-let step_191_na = s191*1e9
-let step_max_na = step_63_na
-if step_127_na gt step_max_na
-  let step_max_na = step_127_na
-end
-if step_191_na gt step_max_na
-  let step_max_na = step_191_na
-end
-echo "lsb_na = $&lsb_na"
-echo "step_63_na = $&step_63_na"
-echo "step_127_na = $&step_127_na"
-echo "step_191_na = $&step_191_na"
-echo "step_max_na = $&step_max_na"
-if lsb le 0
-  echo "trimstep: ERROR the LSB is not positive; no figure"
-  let ok = 0
-end
-if ok eq 1
-  let step_over_sigma = step_max_na/sigma_27_na
-  echo "step_over_sigma = $&step_over_sigma"
-else
-  echo "trimstep: no figure printed (see the errors above)"
-end
+let ts_idc = idc
+let ts_sigma_na = sigma_27_na
+let ts_ok = ok
+let ts_ref_ok = iref_op_ua ge 0.5
+source benches/trimstep_measure.ng
 .endc
 .end

@@ -44,7 +44,7 @@ proc ng::figures {result {need {}}} {
     }
     set figs [dict create]
     foreach line [split $out \n] {
-        if {[regexp -nocase {^\s*error\b|failed!|no such vector|^\s*fatal} $line]} {
+        if {[regexp -nocase {^\s*error\y|failed!|no such vector|^\s*fatal} $line]} {
             lappend problems [string trim $line]
         }
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
