@@ -10,7 +10,7 @@
 *   iavg_code0_ua, iavg_codec_ua, iavg_codec1_ua, iavg_code255_ua: the mean supply current over
 *               10 cycles at 1 MHz after 1 us of start-up, at codes 0, c, c+1 and 255 (design review
 *               R12: at balance the ring decides slowest, with all its stages conducting).
-*   iavg_ua     figure supply.iavg_ua: the largest of those four.
+*   iavg_ua     figure supply.iavg_ua: the largest of those four (benches/supply_measure.ng).
 * Clock and code pins are driven through 1 kohm with 1 ns edges; the output drives 5 fF.
 * Not simulated: transient noise; c is the noise-free flip code of this draw.
 
@@ -109,27 +109,14 @@ let codes[1] = c
 let codes[2] = c1
 let codes[3] = 255
 let iav = vector(4)
-let k = 0
-while k lt 4
-  let cc = codes[k]
+let sm_k = 0
+while sm_k lt 4
+  let cc = codes[sm_k]
   alterparam code = $&cc
   reset
   tran 5n 12u
-  meas tran ia avg i(vdd) from=2u to=12u
-  set pl = $curplot
-  setplot const
-  let iav[k] = -{$pl}.ia * 1e6
-  let k = k + 1
+  source benches/supply_measure.ng
+  let sm_k = sm_k + 1
 end
-let a0 = iav[0]
-let ac = iav[1]
-let ac1 = iav[2]
-let a255 = iav[3]
-echo "iavg_code0_ua = $&a0"
-echo "iavg_codec_ua = $&ac"
-echo "iavg_codec1_ua = $&ac1"
-echo "iavg_code255_ua = $&a255"
-let worst = vecmax(iav)
-echo "iavg_ua = $&worst"
 .endc
 .end

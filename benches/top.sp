@@ -10,7 +10,7 @@
 *                clk falls, is within 10 % of a rail and is 0 for code 0 and 1 for code 255.
 *   iavg16_ua    mean supply current over the 16 cycles (information for the demo; the locked
 *                supply figure is the supply bench's).
-* Each cycle is also printed as a line of text. Clock and code pins are driven through 1 kohm with
+* Each release is also printed as a line of text (benches/top_measure.ng computes the figures). Clock and code pins are driven through 1 kohm with
 * 1 ns edges; the macro's output drives a 5 fF load (the conditioner's input, estimated).
 * Not simulated: transient noise (ngspice's devices are silent in transient).
 
@@ -36,29 +36,6 @@ Cload bit 0 5f
 .save v(vdd) v(bit) v(clk) i(vdd) v(xdut.qa) v(xdut.qb) v(xdut.rel) v(xdut.clkb)
 .control
 tran 1n 46.2u
-let good = 0
-let i = 0
-let vd = v(vdd)[length(v(vdd)) - 1]
-while i < 16
-  let tread = 30.9e-6 + i * 1e-6
-  let vb = -1
-  meas tran vb find v(bit) at=$&tread
-  let code = 255 * (i % 2)
-  let isgood = 0
-  if (code eq 0) & (vb ge 0) & (vb lt 0.1 * vd)
-    let isgood = 1
-  end
-  if (code eq 255) & (vb gt 0.9 * vd)
-    let isgood = 1
-  end
-  let good = good + isgood
-  echo "cycle $&i: code $&code, bit $&vb V at $&tread s, good $&isgood"
-  let i = i + 1
-end
-let iavg = -1
-meas tran iavg avg i(vdd) from=30u to=46u
-let iavg_ua = -iavg * 1e6
-echo "good_cycles = $&good"
-echo "iavg16_ua = $&iavg_ua"
+source benches/top_measure.ng
 .endc
 .end

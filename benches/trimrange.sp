@@ -14,6 +14,7 @@
 *             falls (rel falls >= 5 ns after the clock).
 *   dq0_mv, dq255_mv   v(qa) - v(qb) at the end of the release at code 0 and code 255, in mV (signed:
 *             positive = decides 1), so that mismatch samples differ.
+* The figures come from benches/trimrange_measure.ng.
 * What it does not do: no noise (a sample released at its own balance is undecided here, and reads 0);
 * no balance code (decide prints the nominal one; the balance bench gives it per sample).
 
@@ -56,7 +57,8 @@ let dq0 = 0
 let dq255 = 0
 let flipped = 0
 let vddv = 0
-let half = 0
+let tr_half = 0
+let tr_k = 0
 let iref_op_ua = 0
 op
 let iref_op_ua = i(v.xref.vm1)*1e6
@@ -66,10 +68,12 @@ if iref_op_ua lt 0.5
   let ok = 0
 end
 let vddv = v(vdd)
+let tr_half = vddv/2
+
+* code 0, then code 255
+let tr_k = 0
 tran 0.2n 525n 0 1n
-meas tran mqa0 find v(qa) at=525n
-meas tran mqb0 find v(qb) at=525n
-let dq0 = mqa0 - mqb0
+source benches/trimrange_measure.ng
 alter vc0 dc = $&vddv
 alter vc1 dc = $&vddv
 alter vc2 dc = $&vddv
@@ -78,18 +82,9 @@ alter vc4 dc = $&vddv
 alter vc5 dc = $&vddv
 alter vc6 dc = $&vddv
 alter vc7 dc = $&vddv
+let tr_k = 1
 tran 0.2n 525n 0 1n
-meas tran mqa255 find v(qa) at=525n
-meas tran mqb255 find v(qb) at=525n
-let dq255 = mqa255 - mqb255
-let dq0_mv = dq0*1e3
-let dq255_mv = dq255*1e3
-echo "dq0_mv = $&dq0_mv"
-echo "dq255_mv = $&dq255_mv"
-let half = vddv/2
-let decided = (abs(dq0) ge half) * (abs(dq255) ge half)
-let differ = (dq0*dq255) lt 0
-let flipped = decided*differ
+source benches/trimrange_measure.ng
 if ok eq 1
   echo "flipped = $&flipped"
 else
