@@ -5,12 +5,13 @@
 # Longer runs whose results are recorded under doc/runs/ (failures too):
 #   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
+#   make crossings each block's shortest benches at the six crossings of the ranges
 
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check demo rho tracking clean
+.PHONY: all build test signoff check demo rho tracking crossings clean
 
 all: build
 
@@ -30,8 +31,10 @@ signoff:
 
 check: build test signoff
 
+# demo: the summary line, then each release's bit from the run's log
 demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
+	@grep -E '^(release [0-9]+:|good_cycles|iavg16_ua)' build/signoff/chalbit.sim.top/spec/top/tt/run.log
 
 # rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.py; the
 # record is doc/runs/rho_tt.md (updated by hand from the printed figures).
@@ -45,6 +48,12 @@ rho:
 tracking:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
+
+# crossings: the record is doc/runs/crossings.md (updated by hand from build/crossings.log)
+crossings:
+	mkdir -p build
+	$(SIGNOFF) run signoff/crossings/chalbit_crossings.toml --only spec -j 2 > build/crossings.log 2>&1; \
+	  rc=$$?; cat build/crossings.log; exit $$rc
 
 clean:
 	rm -rf build
