@@ -1,31 +1,22 @@
-* bias bench: ref + bias, each output into a bench-local stand-in for its next stage's master diode.
-* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
-* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
-* Prints ibias_ua (figure bias.ibias_ua): the current out of bias.ibn into the ring's NMOS master diode,
-* through a 0 V ammeter, mean over 90-100 us of a 100 us transient that starts with vdd ramping
-* 0 -> {vdd} in 10 us (its start is the operating point at vdd = 0, all currents zero).  Also
-* prints ibp_ua, idac_ua, the ref branch current, the start-up leg's current into the loop (R7,
-* startup_leak_na, mean 90-100 us) and margin = 1.386/ibias.
+* bias: the bias block's output currents on the macro's real loads (figure bias.ibias_ua)
+*
+* Simulates the schematic macro (ref, bias, dac, ring, latch, clkgen: transistors with junction
+* areas and estimated wire loads, not extracted) with the clock held low (benches/
+* startup_circuit.cir), from a supply ramp of 0 to {vdd} in 10 us; figures are means over 90 to
+* 100 us of the transient.
+* Prints ibias_ua (bias.ibn into the ring's NMOS master diode), ibp_ua, idac_ua, iref_ua (the ref
+* branch), startup_leak_na (the start-up leg's current into the loop, R7) and margin = 1.386/ibias.
+
 .param tr=10u
 Vdd vdd 0 PWL(0 0 {tr} {vdd})
-Xref vdd 0 pb pc ref
-Xbias vdd 0 pb pc ibn ibp idac bias
-* Loads stand for the next stages' master diodes (integration switches them to cells/ring, cells/dac):
-* the ring's NMOS-starver master diode (ibn in), its PMOS-starver master diode (ibp out), the DAC's
-* PMOS master diode (idac out).
-Vibn ibn ibn_l 0
-XLn ibn_l ibn_l 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Vibp ibp_l ibp 0
-XLp ibp_l ibp_l vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vidac idac_l idac 0
-XLd idac_l idac_l vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.save i(Vibn) i(Vibp) i(Vidac) i(v.xref.vm1) i(v.xref.vsu) v(vdd)
+.include benches/startup_circuit.cir
+.save i(vibn) i(vibp) i(vidac) i(v.xref.vm1) i(v.xref.vsu) v(vdd)
+
 .control
-set num_threads=1
 tran 20n 100u
-meas tran ibn_avg avg i(Vibn) from=90u to=100u
-meas tran ibp_avg avg i(Vibp) from=90u to=100u
-meas tran idac_avg avg i(Vidac) from=90u to=100u
+meas tran ibn_avg avg i(vibn) from=90u to=100u
+meas tran ibp_avg avg i(vibp) from=90u to=100u
+meas tran idac_avg avg i(vidac) from=90u to=100u
 meas tran iref_avg avg i(v.xref.vm1) from=90u to=100u
 meas tran isu_avg avg i(v.xref.vsu) from=90u to=100u
 let ibias_ua = ibn_avg*1e6

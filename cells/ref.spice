@@ -40,9 +40,10 @@
 *   (benches/startdead.sp) a cut leg leaves the reference dead at slow.
 *
 *   Figures (schematic; signoff 1.6c, ngspice-45; signoff sim signoff/chalbit.toml bias startup
-*   startdead refloop --corner tt,slow,fast; startup and startdead load the reference with the macro):
+*   startdead refloop --corner tt,slow,fast; bias, startup and startdead load the reference with
+*   the macro):
 *                          tt       slow     fast
-*     bias.ibias_ua        1.0004   0.7033   1.3315      (limits 0.99-1.01 at tt; 0.606-1.386)
+*     bias.ibias_ua        1.0005   0.7034   1.3316      (limits 0.99-1.01 at tt; 0.606-1.386)
 *     startup.t90_us       5.06     8.42     4.34        (limit 20)
 *     startdead.t90_us     0.058    0.073    0.062       (limit 20, from the held dead state)
 *     startdead leg, uA    2.27     1.91     1.96        (leg_dead_ua, at least 0.5)
