@@ -29,30 +29,32 @@
 *   pb to pc: a self-biased cascode.  Every mirror on pb/pc (M3 here, all PMOS copies in bias) runs at
 *   the same V_SD as M4, so copies are 1:1 per unit (PMOS unit 1u/2u, cascode unit 2u/0.5u, 0.2 uA).
 *
-*   Start-up (design review R4, R7, R22): MSw1-3 (three 0.15u/40u PMOS in series, gates at vss,
-*   ~40-60 nA) pull su up; MSn and MSm (two 4u/0.5u in series on vn) pull it to vss once the loop
-*   runs.  With zero current su is high and MS1 sinks ~2 uA from pc at every corner, which turns the
-*   PMOS mirror on.  A single 10u/0.5u pull-down leaked as much as the pull-up at V_GS = 0 on ff at
-*   85 C and held su at 30 mV, so the leg sank ~3 nA there; the series pair leaks far less, and still
-*   sinks a fifth of M1's current once the loop runs.  Running, su sits 15-50 mV above vss and MS1
-*   (0.15u/10u) passes only leakage.  Near zero current the loop's own gain is about K > 1, so it
-*   also leaves the dead state on leakage where that is large enough: from the held dead state
+*   Start-up (design review R4, R7, R22): MSw1-6 (six 0.15u/40u PMOS in series, gates at vss)
+*   pull su up; MSn and MSm (two 4u/0.5u in series on vn) pull it to vss once the loop runs.  With
+*   zero current su is high and MS1 (0.3u/10u) sinks 0.9-7.8 uA from pc at every corner and
+*   crossing, which turns the PMOS mirror on.  The pull-down must leak less than the pull-up at
+*   V_GS = 0 on ff at 85 C, and sink more than it once the loop runs on ss at -40 C and 1.32 V.  A
+*   single 10u/0.5u pull-down leaked as much as three pull-ups at 85 C (su at 30 mV, the leg sank
+*   ~3 nA); the series pair with three pull-ups let su rise to 0.48 V once running at ss, 1.32 V,
+*   -40 C, and the leg then added 116 nA to the loop.  Running, su now sits 4-36 mV above vss and the
+*   leg passes at most 1.6 nA.  Near zero current the loop's own gain is about K > 1, so it also
+*   leaves the dead state on leakage where that is large enough: from the held dead state
 *   (benches/startdead.sp) a cut leg leaves the reference dead at slow.
 *
 *   Figures (schematic; signoff 1.6c, ngspice-45; signoff sim signoff/chalbit.toml bias startup
 *   startdead refloop --corner tt,slow,fast; bias, startup and startdead load the reference with
 *   the macro):
 *                          tt       slow     fast
-*     bias.ibias_ua        1.0005   0.7034   1.3316      (limits 0.99-1.01 at tt; 0.606-1.386)
-*     startup.t90_us       5.06     8.42     4.34        (limit 20)
-*     startdead.t90_us     0.058    0.073    0.062       (limit 20, from the held dead state)
-*     startdead leg, uA    2.27     1.91     1.96        (leg_dead_ua, at least 0.5)
-*     refloop margin, dB   9.94     9.83     10.44       (limit 6; loop gain 0.318 / 0.322 / 0.301)
-*     cascode loop, dB     17.75    17.62    18.11       (cas_margin_db; the figure takes the smaller)
-*     refloop ic_m1        0.057    0.053    0.062
+*     bias.ibias_ua        1.0005   0.7034   1.3305      (limits 0.99-1.01 at tt; 0.606-1.386)
+*     startup.t90_us       5.06     11.20    4.34        (limit 20)
+*     startdead.t90_us     0.031    0.041    0.050       (limit 20, from the held dead state)
+*     startdead leg, uA    4.46     4.16     2.41        (leg_dead_ua, at least 0.5)
+*     refloop margin, dB   9.94     9.79     10.43       (limit 6; loop gain 0.318 / 0.324 / 0.301)
+*     cascode loop, dB     17.75    17.57    18.11       (cas_margin_db; the figure takes the smaller)
+*     refloop ic_m1        0.057    0.053    0.061
 *     V_DS M1 / M2, mV     190/197  286/283  103/121     (vds_m1_mv / vds_m2_mv)
 *     Mc2 V_DS, M3c V_SD   429/658  200/384  658/919     (vds_mc2_mv / vsd_m3c_mv, mV)
-*     bias startup_leak_na 0.052    0.0002   2.30        (budget 10 at fast)
+*     bias startup_leak_na 0.044    0.0002   1.53        (budget 10 at fast)
 *
 *   Bench hooks (0 V sources; shorts in the layout):
 *     Vbrk  the loop's break point, between the M1 diode (vn) and the K-pair's gate (vng)  (refloop)
@@ -78,10 +80,13 @@ Vm1 d3 vc 0
 * start-up leg
 XMSw1 a1 vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSw2 a2 vss a1 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSw3 su vss a2 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSw3 a3 vss a2 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSw4 a4 vss a3 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSw5 a5 vss a4 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSw6 su vss a5 vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * MSn, MSm: two in series, so that their leakage at V_GS = 0 stays below the pull-up at ff, 85 C
 XMSn su vn sx  vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSm sx vn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS1 dsu su vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS1 dsu su vss vss sg13_lv_nmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Vsu pc dsu 0
 .ends ref

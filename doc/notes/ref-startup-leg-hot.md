@@ -11,7 +11,13 @@ current the beta multiplier's gain is about K > 1, so the loop leaves the dead s
 wherever leakage is large, and the ramp always leaves some current in the loop.
 
 **Fix.** The pull-down is now two 4u/0.5u NMOS in series (MSn, MSm): the stack leaks far less at
-V_GS = 0 and still sinks a fifth of M1's current once the loop runs, so su stays 15-50 mV above vss.
+V_GS = 0 and still sinks a fifth of M1's current once the loop runs. With the three pull-ups of
+before, though, the crossings run showed su at 0.48 V once running at ss, 1.32 V, -40 C, where the
+long PMOS are strongest: the leg added 116 nA to the loop and ibn rose from 0.707 to 0.875 uA
+(30 nA at ff, 1.32 V, -40 C). The pull-up is now six 0.15u/40u PMOS in series, and MS1 is 0.3u wide
+to keep the held-state current up at ff, 1.08 V, 85 C (0.90 uA there; two 10u pull-downs in series
+gave 0.24 uA). Operating points over the three corners and six crossings: su 4-36 mV and at most
+1.6 nA from the leg when running, 0.90-7.8 uA from the leg in the held dead state.
 A new bench, `startdead`, holds every mirror and cascode gate of ref and bias at its off rail by
 `.ic` and lets go. Figures (schematic, `signoff sim signoff/chalbit.toml startdead --corner
 tt,slow,fast`): the leg sinks 2.27 / 1.91 / 1.96 uA in the held state and t90 is 0.058 / 0.073 /
