@@ -31,5 +31,5 @@ reference it should show. The first point of the transient also reported a branc
 a power of two (2^-18 A), so the leg's current is read at the second point.
 
 **Side effect.** With the stronger leg the planted K-pair fault (`ref_k_swapped`) no longer leaves
-the reference dead: the leg stays on and the reference runs at 1.50 uA on it (tt). That fault is
+the reference dead: the leg stays on and the reference runs at 1.27 uA on it (tt). That fault is
 now aimed at bias_typical, which it fails at every corner.
