@@ -69,11 +69,18 @@ Bs s 0 V = (v(xring.n0) - v(xring.n1) + v(xring.n2) - v(xring.n3) + v(qb) - v(qa
 set num_threads=1
 
 * plant list: path, type, count for delvto and factuo, count for w and l, the kit's delvto
-* and factuo coefficients (V.um, um), group; w and l draw 4 and 2 nm whatever the size
-set pdev = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu0 xdac.xmmast xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+* and factuo coefficients (V.um, um), group; w and l draw 4 and 2 nm whatever the size.
+* Ring and latch devices are found in the simulated netlist by benches/devices.tcl, so that the
+* same plants reach an extracted cell; pname keeps the schematic name for the log.
+shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xns0 xns2 xmd0 xmdn xc0 xps2 xmdp xpi2 xni2 xpr2 xt2 xd2 xdt23
+source devices_ring.ng
+shell tclsh $ROOT/benches/devices.tcl cells.spice latch $ROOT/cells/latch.spice devices_latch.ng xmn1
+source devices_latch.ng
+set pname = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+set pdev = ( xring.$dev_xns0 xring.$dev_xns2 xring.$dev_xmd0 xring.$dev_xmdn xring.$dev_xc0 xring.$dev_xps2 xring.$dev_xmdp xring.$dev_xpi2 xring.$dev_xni2 xring.$dev_xpr2 xring.$dev_xt2 xring.$dev_xd2 xring.$dev_xdt23 xlatch.$dev_xmn1 xdac.xmu0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
 set ptyp = ( nmos nmos nmos nmos pmos pmos pmos pmos nmos pmos nmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
-set pnvt = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 255 1 1 1 1 1 )
-set pnwl = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 21845 1 1 1 1 1 )
+set pnvt = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 255 38 1 1 1 1 )
+set pnwl = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 3925 37 1 1 1 1 )
 set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
 set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
 set terms = ( delvto factuo w l )
@@ -140,7 +147,7 @@ set bs_name = attribution
 set nd = $#pdev
 let idx = 1
 while idx le $nd
-  echo "attr_plant $pdev[$&idx] $ptyp[$&idx] $pnvt[$&idx] $pnwl[$&idx] $pgrp[$&idx]"
+  echo "attr_plant $pname[$&idx] $ptyp[$&idx] $pnvt[$&idx] $pnwl[$&idx] $pgrp[$&idx]"
   let idx = idx + 1
 end
 
@@ -241,7 +248,7 @@ foreach tc 27 -40 85
           end
           let shift_na = (ps_ibal - ibal)*1e9
           let sig_out = sig
-          echo "attr $pdev[$&idx] $term $sg $tc $&shift_na $&sig_out"
+          echo "attr $pname[$&idx] $term $sg $tc $&shift_na $&sig_out"
         end
         if ok eq 0
           break
