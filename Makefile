@@ -13,6 +13,7 @@ SIGNOFF    ?= signoff
 MAGIC      ?= magic
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS       ?= 3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch
 
@@ -80,7 +81,7 @@ tracking:
 # processes a corner; record: doc/runs/attribution.md
 attribution:
 	mkdir -p build
-	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner tt,slow --at part=1,2,3 -j 3 | tee build/attribution_sim.log
+	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner tt,slow --at part=1,2,3 -j $(JOBS) | tee build/attribution_sim.log
 	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
 
 # one draw's balance code at 27, -40 and 85 C: 20 draws at tt, seeds 1-8 at slow and fast (their
@@ -89,13 +90,13 @@ attribution:
 DRIFT := build/drift
 drift:
 	rm -rf $(DRIFT) && mkdir -p $(DRIFT)/drift
-	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast --at temp=-40,27,85 -j 3 | tee $(DRIFT)/noise_sim.log
+	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast --at temp=-40,27,85 -j $(JOBS) | tee $(DRIFT)/noise_sim.log
 	cp -r build/signoff/chalbit.sim.noise/spec/noise $(DRIFT)/noise
-	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt,slow,fast -j 3 | tee $(DRIFT)/nominal_sim.log
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt,slow,fast -j $(JOBS) | tee $(DRIFT)/nominal_sim.log
 	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
-	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt --samples 20 -j 3 | tee $(DRIFT)/tt_sim.log
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt --samples 20 -j $(JOBS) | tee $(DRIFT)/tt_sim.log
 	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
-	$(SIGNOFF) sim signoff/chalbit.toml drift --corner slow,fast --samples 8 -j 3 | tee $(DRIFT)/slowfast_sim.log
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner slow,fast --samples 8 -j $(JOBS) | tee $(DRIFT)/slowfast_sim.log
 	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
 	tclsh benches/drift.tcl $(DRIFT)/drift $(DRIFT)/noise | tee $(DRIFT)/drift.log
 

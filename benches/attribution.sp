@@ -76,11 +76,11 @@ shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice de
 source devices_ring.ng
 shell tclsh $ROOT/benches/devices.tcl cells.spice latch $ROOT/cells/latch.spice devices_latch.ng xmn1
 source devices_latch.ng
-set pname = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
-set pdev = ( xring.$dev_xns0 xring.$dev_xns2 xring.$dev_xmd0 xring.$dev_xmdn xring.$dev_xc0 xring.$dev_xps2 xring.$dev_xmdp xring.$dev_xpi2 xring.$dev_xni2 xring.$dev_xpr2 xring.$dev_xt2 xring.$dev_xd2 xring.$dev_xdt23 xlatch.$dev_xmn1 xdac.xmu0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+set pname = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+set pdev = ( xring.$dev_xns0 xring.$dev_xns2 xring.$dev_xmd0 xring.$dev_xmdn xring.$dev_xc0 xring.$dev_xps2 xring.$dev_xmdp xring.$dev_xpi2 xring.$dev_xni2 xring.$dev_xpr2 xring.$dev_xt2 xring.$dev_xd2 xring.$dev_xdt23 xlatch.$dev_xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
 set ptyp = ( nmos nmos nmos nmos pmos pmos pmos pmos nmos pmos nmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
-set pnvt = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 255 38 1 1 1 1 )
-set pnwl = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 3925 37 1 1 1 1 )
+set pnvt = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 15.94 38 1 1 1 1 )
+set pnwl = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 15.33 37 1 1 1 1 )
 set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
 set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
 set terms = ( delvto factuo w l )

@@ -66,3 +66,47 @@ quarters of sigma_mm, drift by 0.7 to 1.0 LSB a group, since at an inversion coe
 their offset does not follow 1/R. The NMOS switches, which a saturated starver should hide, hold
 13 % of sigma_mm because each one sets its stack node's precharge (vdd - V_T) that the release
 dumps into the starver's drain.
+
+## 3. Attempt 1: no pull-down release switch
+
+Run: `make attribution` on commit 601a534 (cells of attempt 1, `cells/ring.spice` as committed in
+e06ecd3 and merged with the drawn latch, whose extraction the bench simulates; ring and latch
+devices reached through `benches/devices.tcl`), schematic ring, nominal models of tt and slow,
+three processes a corner, two corners at a time, 377 releases a process, about 25 minutes. The
+closure is against `doc/runs/drift.md`, attempt 1.
+
+The table gives each group's offset share at 27 C and its drift share to each end, at tt.
+
+| group (count) | offset, nA | share of sigma_mm^2 | to -40 C, LSB | to 85 C, LSB |
+|---|---|---|---|---|
+| NMOS starvers of stages 2-7 (6) | 29.16 | 61.2 % | 0.475 | 0.925 |
+| NMOS starvers of stages 0-1 (2) | 14.18 | 14.5 % | 0.753 | 0.616 |
+| master diodes of stages 0-1 (2) | 13.78 | 13.7 % | 0.759 | 0.651 |
+| PMOS switches XPI (8) | 8.64 | 5.4 % | **0.950** | 0.729 |
+| ties XT (4) | 7.46 | 4.0 % | 0.880 | 0.633 |
+| NMOS switches XNI (8) | 3.81 | 1.0 % | 0.172 | 0.064 |
+| reset pull-ups XPR (8) | 1.10 | 0.1 % | 0.112 | 0.089 |
+| DAC unit (255 units, 3925 for w and l) | 0.97 | 0.1 % | 0.562 | 0.891 |
+| every other group | < 0.9 | < 0.1 % | < 0.08 | < 0.11 |
+
+The next table compares the sums with the draws.
+
+| figure | tt | slow |
+|---|---|---|
+| sigma_mm from the groups, nA | 37.27 | 33.39 |
+| drift to -40 C / 85 C from the groups, LSB | 1.855 / 1.850 | 1.825 / 1.414 |
+| drift spread of the draws to -40 C / 85 C, LSB | 1.511 / 1.396 (20 draws) | 1.569 / 1.248 (8 draws) |
+| groups over draws, -40 C / 85 C | **1.228 / 1.325** | 1.164 / 1.134 |
+
+The attribution stands at slow and misses the 20 % at tt. The excess at tt is the DAC-unit row:
+that plant moved one unit of 0.83 nA, so its shift (0.01 nA) was at the repeatability of the
+secant step, and the count of 3925 for w and l multiplied that scatter by 63. Without that row
+the tt sums are 1.768 and 1.623 LSB, 1.17 and 1.16 times the draws. The bench now plants a
+16-unit instance of bit 4, which moves 16 times more current for a count of 15.3.
+
+With the pull-down switches gone, the groups that carried the drift of the first ring shrank
+(the NMOS switches from 13 % to 1 % of sigma_mm), and no single group dominates. The PMOS
+switches and the ties, with 9 % of sigma_mm together, hold half of the cold drift variance. The
+stage-0/1 starvers and their diodes drift twice as much per nA of offset as the starvers of
+stages 2-7, because their current is a PMOS copy of ibp plus the DAC's own current, two laws in
+one device.
