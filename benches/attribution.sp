@@ -72,20 +72,20 @@ set num_threads=1
 * and factuo coefficients (V.um, um), group; w and l draw 4 and 2 nm whatever the size.
 * Ring and latch devices are found in the simulated netlist by benches/devices.tcl, so that the
 * same plants reach an extracted cell; pname keeps the schematic name for the log.
-shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xns0 xns2 xmd0 xmdn xc0 xps2 xmdp xpi2 xni2 xpr2 xt2 xd2 xdt23
+shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xns2 xnt2 xmd0 xmdn xc0 xmdp xpi2 xni2 xpr2 xd2 xdt23
 source devices_ring.ng
 shell tclsh $ROOT/benches/devices.tcl cells.spice latch $ROOT/cells/latch.spice devices_latch.ng xmn1
 source devices_latch.ng
-set pname = ( xring.xns0 xring.xns2 xring.xmd0 xring.xmdn xring.xc0 xring.xps2 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xt2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
-set pdev = ( xring.$dev_xns0 xring.$dev_xns2 xring.$dev_xmd0 xring.$dev_xmdn xring.$dev_xc0 xring.$dev_xps2 xring.$dev_xmdp xring.$dev_xpi2 xring.$dev_xni2 xring.$dev_xpr2 xring.$dev_xt2 xring.$dev_xd2 xring.$dev_xdt23 xlatch.$dev_xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
-set ptyp = ( nmos nmos nmos nmos pmos pmos pmos pmos nmos pmos nmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
-set pnvt = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 15.94 38 1 1 1 1 )
-set pnwl = ( 2 6 2 1 2 8 1 8 8 8 4 6 3 2 15.33 37 1 1 1 1 )
-set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
-set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
+set pname = ( xring.xns2 xring.xnt2 xring.xmd0 xring.xmdn xring.xc0 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+set pdev = ( xring.$dev_xns2 xring.$dev_xnt2 xring.$dev_xmd0 xring.$dev_xmdn xring.$dev_xc0 xring.$dev_xmdp xring.$dev_xpi2 xring.$dev_xni2 xring.$dev_xpr2 xring.$dev_xd2 xring.$dev_xdt23 xlatch.$dev_xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
+set ptyp = ( nmos nmos nmos nmos pmos pmos pmos nmos pmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
+set pnvt = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.94 38 1 1 1 1 )
+set pnwl = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.33 37 1 1 1 1 )
+set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
+set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
 set terms = ( delvto factuo w l )
 set psig = ( 0 0 4e-9 2e-9 )
-set pgrp = ( starver01 starver27 diode01 diode27 copy01 pstarver pmaster pswitch nswitch pullup tie dummy dummytail latchpair dacunit dacmaster ibnsource ibpsink idacptat idacctat )
+set pgrp = ( starver tiltunit tiltmaster master copy pmaster trip nswitch pullup dummy dummytail latchpair dacunit dacmaster ibnsource ibpsink idacptat idacctat )
 
 * bench state, in the const plot
 let ok = 1
@@ -141,7 +141,7 @@ let idx = 0
 let sgn = 0
 let kt = 0
 let pidx = 0
-set bs_tend = 150n
+set bs_tend = 200n
 set bs_name = attribution
 
 set nd = $#pdev

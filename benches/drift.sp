@@ -97,7 +97,7 @@ let bs_ntran = 0
 let bs_g = vector(1000)
 let bs_s0 = vector(1000)
 let bs_sa = vector(1000)
-set bs_tend = 120n
+set bs_tend = 200n
 set bs_name = drift
 
 foreach tc 27 -40 85

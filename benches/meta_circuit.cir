@@ -3,7 +3,7 @@
 * schematic ref, bias, dac (pins through 1 kohm at code 128, outputs through 0 V ammeters Vatp,
 * Vatn), ring and latch; I_x (Ix) a bench current source into tp with ac 1; rel held high and clkb
 * low by bench sources through 1 kohm; S, the pi-mode sum, a noiseless bench source; .nodeset of
-* the eight ring nodes at one value.
+* the eight ring nodes at one value, near the trip point (vdd less the trip device's V_SG).
 
 .options sparse
 
@@ -66,7 +66,7 @@ Iprobe 0 xring.n0 dc 0 ac 0
 * temperature, read by the control block
 Btemp ntemp 0 V = temper
 
-* ---- the metastable point: all eight nodes at one value ----
-.nodeset v(xring.n0)={0.55*vdd} v(xring.n1)={0.55*vdd} v(xring.n2)={0.55*vdd} v(xring.n3)={0.55*vdd}
-.nodeset v(qb)={0.55*vdd} v(qa)={0.55*vdd} v(xring.n6)={0.55*vdd} v(xring.n7)={0.55*vdd}
+* ---- the metastable point: all eight nodes at one value, near vdd - V_SG of XPI ----
+.nodeset v(xring.n0)={vdd-0.5} v(xring.n1)={vdd-0.5} v(xring.n2)={vdd-0.5} v(xring.n3)={vdd-0.5}
+.nodeset v(qb)={vdd-0.5} v(qa)={vdd-0.5} v(xring.n6)={vdd-0.5} v(xring.n7)={vdd-0.5}
 

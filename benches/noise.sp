@@ -20,6 +20,8 @@
 
 .control
 set num_threads=1
+shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xns0 xns1 xns2 xns3 xns4 xns5 xns6 xns7
+source devices_ring.ng
 let ok = 1
 let iref_op_ua = 0
 let temp_c = 0
@@ -74,7 +76,7 @@ if iref_op_ua lt 0.5
 end
 
 * hold: the pi mode held by Bhold, Sref moved by secant steps until the hold current is zero
-alter vkhold dc = 1e-3
+alter vkhold dc = 1e-2
 let va = 0
 alter vsref dc = $&va
 op
@@ -144,10 +146,10 @@ if ok eq 1
   end
 
 * starver margins ([vds], [vdss] in the device's own sense)
-  foreach st 0 1 2 3 4 5 6 7
-    set dv = n.xring.xns{$st}.nsg13_lv_nmos
-    let mg = (@{$dv}[vds] - @{$dv}[vdss])*1e3
-    echo "ns{$st}_margin_mv = $&mg"
+  foreach st $dev_xns0 $dev_xns1 $dev_xns2 $dev_xns3 $dev_xns4 $dev_xns5 $dev_xns6 $dev_xns7
+    set dv = n.xring.{$st}.nsg13_lv_nmos
+    let mg = (abs(@{$dv}[vds]) - @{$dv}[vdss])*1e3
+    echo "ns_{$st}_margin_mv = $&mg"
     if mg lt ns_margin_min_mv
       let ns_margin_min_mv = mg
     end

@@ -100,6 +100,8 @@ Cbit bit 0 2f
 
 .control
 set num_threads=1
+shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xpi3 xns3
+source devices_ring.ng
 * ---- parameters (sigma_mm comes from the .param above, at the first operating point) ----
 let sigma_mm = 0
 let plant = -1
@@ -236,9 +238,9 @@ while j lt 8
     let tol = lsb/64
   end
   if plant gt 0.5
-    alter @n.xring.xpi3.nsg13_lv_pmos[delvto] = $&dvj
+    alter @n.xring.{$dev_xpi3}.nsg13_lv_pmos[delvto] = $&dvj
   else
-    alter @n.xring.xns3.nsg13_lv_nmos[delvto] = $&dvj
+    alter @n.xring.{$dev_xns3}.nsg13_lv_nmos[delvto] = $&dvj
   end
   let bad = 1
   while bad gt 0

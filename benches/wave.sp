@@ -130,14 +130,16 @@ let m_tlast = 0
 * ---- the planted offsets: stages 0-3 lean to "1", stages 4-7 to "0" ----
 let dvp = dvw
 let dvm = -dvw
-alter @n.xring.xns0.nsg13_lv_nmos[delvto] = $&dvm
-alter @n.xring.xns1.nsg13_lv_nmos[delvto] = $&dvp
-alter @n.xring.xns2.nsg13_lv_nmos[delvto] = $&dvm
-alter @n.xring.xns3.nsg13_lv_nmos[delvto] = $&dvp
-alter @n.xring.xns4.nsg13_lv_nmos[delvto] = $&dvp
-alter @n.xring.xns5.nsg13_lv_nmos[delvto] = $&dvm
-alter @n.xring.xns6.nsg13_lv_nmos[delvto] = $&dvp
-alter @n.xring.xns7.nsg13_lv_nmos[delvto] = $&dvm
+shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xns0 xns1 xns2 xns3 xns4 xns5 xns6 xns7
+source devices_ring.ng
+alter @n.xring.{$dev_xns0}.nsg13_lv_nmos[delvto] = $&dvm
+alter @n.xring.{$dev_xns1}.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.{$dev_xns2}.nsg13_lv_nmos[delvto] = $&dvm
+alter @n.xring.{$dev_xns3}.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.{$dev_xns4}.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.{$dev_xns5}.nsg13_lv_nmos[delvto] = $&dvm
+alter @n.xring.{$dev_xns6}.nsg13_lv_nmos[delvto] = $&dvp
+alter @n.xring.{$dev_xns7}.nsg13_lv_nmos[delvto] = $&dvm
 let dvw_mv = dvw*1e3
 echo "wave_dvw_mv = $&dvw_mv"
 

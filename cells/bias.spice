@@ -5,14 +5,15 @@
 *   leg  1 PMOS unit (0.2 uA, PTAT) into a stacked NMOS diode pair: Nd1 (1u/4u, gate nb) under
 *        Nd2 (4u/1u, gate vk).  nb is the NMOS mirror gate, vk = V_GS(Nd1) + V_GS(Nd2) the NMOS
 *        cascode gate: every NMOS copy (unit 1u/4u + cascode 4u/1u) runs at V_DS = V_GS(Nd1) like Nd1.
-*   ibp  sinks 1.00 uA (tt) from the ring's PMOS-starver master diode: 5 NMOS units (1:5).
-*   idac sinks the DAC master current, 0.50 uA at tt, = PTAT part + CTAT part (tracking law, R8):
+*   ibp  sinks 1.00 uA (tt) from the ring's PMOS master diode (base current of its tilt masters): 5 NMOS units (1:5).
+*   idac sinks the DAC master current, 0.25 uA at tt, = PTAT part + CTAT part (tracking law):
 *        PTAT: Np/Npc, a copy of the leg of width WPTAT (um, unit 1u = 0.2 uA);
 *        CTAT: Nf, a source follower on vk whose source sits at ~V_GS(Nd1) (Nd2 and Nf share body
 *              bias and roughly current density), across R2 (rppd, 0.5u wide, LCTAT um long):
 *              I = V_GS/R_rppd.
-*        I_dac*R_rppd is flat from -40 to 85 C at tt: I_dac falls as rppd rises (-133 ppm/K from
-*        27 to 85 C in the fit below, rppd +190 ppm/K; the +0.32 % left at both ends is curvature).
+*        The ring's offset is carried by its NMOS starvers in moderate inversion, whose coefficient
+*        rises about 5 % to -40 C and falls about 5 % to 85 C against 1/R, so I_dac is mostly
+*        CTAT: +1.9 % at -40 C and -1.3 % at 85 C against 27 C (op, tt).
 *        No self-biased loop here: vk and nb come from the reference, so this cell has no zero state
 *        of its own and no loop for refloop (R9 is met by the absence of the loop).
 *
@@ -25,14 +26,11 @@
 *        pulls the line down at a few uA; once the master conducts, xd rises to vdd and XNA is off.
 *        In operation it draws XND's ~9 nA; XI1 has no static current with xd at a rail.
 *
-*   THE PTAT:CTAT MIX (retune from a ring bench with a planted offset, architecture R8):
-*        WPTAT = 0.645 (um)  -- more width: more PTAT, I_dac rises with T
-*        LCTAT = 1340  (um)  -- longer R2: less CTAT, I_dac rises with T; both set I_dac's size
-*        Fitted at tt by benches/dacbias.sp to the reference with cascoded K-pair: I_dac*R_rppd
-*        +0.32 % at -40 C and +0.32 % at 85 C against 27 C, I_dac 0.500 uA at 27 C (schematic;
-*        signoff 1.6c, ngspice-45, 2026-12-24, signoff sim signoff/chalbit.toml dacbias --corner tt).
+*   THE PTAT:CTAT MIX:
+*        WPTAT = 0.15 (um)  -- the narrowest leg copy; more width: more PTAT, I_dac rises with T
+*        LCTAT = 2600 (um)  -- longer R2: less CTAT; both set I_dac's size (LSB 0.85 nA at tt)
 .subckt bias vdd vss pb pc ibn ibp idac
-.param wptat=0.645 lctat=1340
+.param wptat=0.15 lctat=2600
 * ibn: 1.00 uA out
 XPn sn pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPnc ibn pc sn vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
