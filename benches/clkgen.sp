@@ -28,15 +28,11 @@ RCK  clks clk 1k
 XCG  vddc vss clk rel clkb clkgen
 XL   vddl vss clkb inp inn bit latch
 
-* the ring's rel gates as in cells/ring.spice: reset pull-ups XPR (drains on ring nodes, high in
-* reset), rel switches XNR (source on the starver drain, ~0.1 V) and the k to k+4 ties XT (between
-* ring nodes, near V_M); the route along the ring row as in cells/chalbit.spice
+* the ring's rel gates as in cells/ring.spice: the eight reset pull-ups XPR (drains on ring nodes,
+* near V_M while the ring decides, high in reset); the route along the ring row as in
+* cells/chalbit.spice
 VRN rn  0 {0.55*vdd}
-VRS rs  0 0.1
-VRX rx  0 0.15
 XPR0 rn rel vdd vdd sg13_lv_pmos w=0.3u l=0.2u  ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNR0 rx rel rs  vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=8 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XT0  rn rel rn  vss sg13_lv_nmos w=0.3u l=1u    ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xw_rel  rel  vss cparasitic c=6f
 xw_clkb clkb vss cparasitic c=2f
 
