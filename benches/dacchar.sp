@@ -1,11 +1,11 @@
 * dacchar: static characterisation of the trim DAC (Chalbit)
 *
 * What it simulates: the schematic DAC (cells/dac.spice, transistors with junction areas and its
-* wire-load estimates), not extracted. idac comes from a bench current source of 0.5 uA (a stand-in
+* wire-load estimates), not extracted. idac comes from a bench current source of 0.25 uA (a stand-in
 * for the bias block's tracking current; it is an ideal sink in the bench, never in the macro).
-* tp and tn each feed a bench NMOS diode (W=4u L=4u) that also takes a 1.00 uA bench copy of ibn:
-* a stand-in for the ring's stage-0 / stage-1 NMOS-starver master diodes, so tp and tn sit at a
-* representative master-diode voltage. 0 V sources measure I(tp) and I(tn) (current out of the DAC).
+* tp and tn each feed a bench NMOS diode as the ring's tilt masters (four 2u/16u) that also takes
+* a 125 nA bench base current, as the ring's XC0/XC1 give, so tp and tn sit at the ring's
+* master-diode voltage. 0 V sources measure I(tp) and I(tn) (current out of the DAC).
 * The code pins are driven through 1 kohm; a DC sweep of a code variable 0..255 sets the eight pins
 * to 0 or vdd (bench behavioural sources before the 1 kohm, not part of the macro).
 *
@@ -27,7 +27,7 @@
 * the real bias block and the real ring are not used (stand-ins above); the LSB's comparison with
 * the ring's sigma_noise is made elsewhere, once the ring's noise is known.
 
-.param iidac = 0.5u
+.param iidac = 0.25u
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -59,11 +59,11 @@ XDAC vdd vss idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn dac
 * ammeters: current out of the DAC into the stand-in master diodes
 VAMPP tp dp 0
 VAMPN tn dn 0
-* stand-ins for the ring's stage-0 / stage-1 NMOS-starver master diodes, each with a 1.00 uA copy of ibn
-IBNP vdd dp 1u
-IBNN vdd dn 1u
-XMDP dp dp vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMDN dn dn vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* stand-ins for the ring's tilt masters XMD0 / XMD1, each with the base current of XC0 / XC1
+IBNP vdd dp 125n
+IBNN vdd dn 125n
+XMDP dp dp vss vss sg13_lv_nmos w=2u l=16u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDN dn dn vss vss sg13_lv_nmos w=2u l=16u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 dc VCODE 0 255 1
