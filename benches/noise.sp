@@ -154,7 +154,7 @@ if ok eq 1
       let ns_margin_min_mv = mg
     end
   end
-  foreach dev xno xnoc
+  foreach dev xno
     set dv = n.xbias.{$dev}.nsg13_lv_nmos
     let mg = (@{$dv}[vds] - @{$dv}[vdss])*1e3
     echo "ibp_{$dev}_margin_mv = $&mg"

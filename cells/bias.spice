@@ -40,8 +40,9 @@ XPlc vk pc sl vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u p
 XNd2 vk vk nb vss sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNd1 nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ibp: 1.00 uA in
-XNo so nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNoc ibp vk so vss sg13_lv_nmos w=4u l=1u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* No cascode: ibp only sets the tilt masters' base current, and at ss, 1.08 V, 85 C the ring's
+* PMOS diode left a cascode 38 mV short of saturation.
+XNo ibp nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * idac, PTAT part (width wptat)
 XNp sp nb vss vss sg13_lv_nmos w={wptat*1u} l=4u ng=1 m=1 as={wptat*0.34p} ad={wptat*0.34p} ps={2*(wptat+0.34)*1u} pd={2*(wptat+0.34)*1u}
 XNpc idac vk sp vss sg13_lv_nmos w={4*wptat*1u} l=1u ng=1 m=1 as={4*wptat*0.34p} ad={4*wptat*0.34p} ps={2*(4*wptat+0.34)*1u} pd={2*(4*wptat+0.34)*1u}
