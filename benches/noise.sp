@@ -75,39 +75,7 @@ if iref_op_ua lt 0.5
   let ok = 0
 end
 
-* hold: the pi mode held by Bhold, Sref moved by secant steps until the hold current is zero
-alter vkhold dc = 1e-2
-let va = 0
-alter vsref dc = $&va
-op
-let ia = v(nkhold)*(v(shf) - v(nsref))
-let vb = 1e-3
-alter vsref dc = $&vb
-op
-let ib = v(nkhold)*(v(shf) - v(nsref))
-let k = 0
-while k lt 20
-  if abs(ib) lt 1e-14
-    break
-  end
-  if abs(ib - ia) lt 1e-20
-    break
-  end
-  let vm = vb - ib*(vb - va)/(ib - ia)
-  alter vsref dc = $&vm
-  op
-  let va = vb
-  let ia = ib
-  let vb = vm
-  let ib = v(nkhold)*(v(shf) - v(nsref))
-  let k = k + 1
-end
-let hold_na = ib*1e9
-echo "hold_na = $&hold_na"
-if abs(hold_na) gt 0.05
-  echo "noise: ERROR the hold current stays above 0.05 nA; no figure"
-  let ok = 0
-end
+source benches/meta_hold.ng
 
 * the point
 if ok eq 1
@@ -164,72 +132,14 @@ if ok eq 1
   end
 end
 
-* the mode's corner: gain from a current into n0 to S, 3 dB down
-if ok eq 1
-  alter @ix[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 40 1 100G
-  let g0 = abs(v(s)[0])
-  let nf = length(frequency)
-  let k = 1
-  while k lt nf
-    let ga = abs(v(s)[k-1])
-    let gb = abs(v(s)[k])
-    if gb lt g0/sqrt(2)
-      let fa = real(frequency[k-1])
-      let fb = real(frequency[k])
-      let fc = fa + (fb - fa)*(ga - g0/sqrt(2))/(ga - gb)
-      break
-    end
-    let k = k + 1
-  end
-  alter @iprobe[acmag] = 0
-  alter @ix[acmag] = 1
-end
+source benches/meta_band.ng
 
-* gain from I_x to S at 1 Hz
+* noise of the reference's and bias's resistors: the totals of meta_band.ng's noise run
 if ok eq 1
-  ac lin 1 1 1
-  let dc_gain = real(v(s))
-  if dc_gain le 0
-    echo "noise: ERROR the gain from I_x to S at 1 Hz is not positive; no figure"
-    let ok = 0
-  else
-    if fc le 0
-      echo "noise: ERROR the gain does not fall 3 dB below 100 GHz; no figure"
-      let ok = 0
-    end
-  end
-end
-
-* output noise of S over the band
-if ok eq 1
-  let fband = 10*fc
-  noise v(s) ix dec 40 1 100G 1
+  setplot next
   let rn1 = "onoise_total_n.xref.xr1.nr1 "*1e9
   let rn2 = "onoise_total_n.xref.xrc.nr1 "*1e9
   let rn3 = "onoise_total_n.xbias.xr2.nr1 "*1e9
-  setplot previous
-  let nf = length(frequency)
-  let pw = onoise_spectrum*onoise_spectrum
-  let ipw = integ(pw)
-  let ptot = ipw[nf-1]
-  let k = 1
-  while k lt nf
-    if real(frequency[k]) le 1e6
-      let plow = ipw[k]
-    end
-    let fa = real(frequency[k-1])
-    let fb = real(frequency[k])
-    if (fb ge fband) and (fa lt fband)
-      let pband = ipw[k-1] + (ipw[k] - ipw[k-1])*(fband - fa)/(fb - fa)
-    end
-    let k = k + 1
-  end
-  if (ptot le 0) or (pband le 0)
-    echo "noise: ERROR the integrated output noise is not positive; no figure"
-    let ok = 0
-  end
   echo "rn_ref_r1_nv = $&rn1"
   echo "rn_ref_rc_nv = $&rn2"
   echo "rn_bias_r2_nv = $&rn3"

@@ -10,9 +10,10 @@
 * low by bench sources through 1 kohm; I_x a bench current source into tp), nominal (no
 * mismatch unless run with samples), at the corner's process and supply but at 27 C whatever the corner's temperature (the
 * configuration's row runs it with at = {temp = 27}).
-*   sigma_27_na     the noise current at the metastable point, AN ESTIMATE from .noise, computed as
-*                   in the noise bench: output noise of the pi-mode sum S (1 Hz to 100 GHz, rms)
-*                   over the DC gain from I_x to S
+*   sigma_27_na     the noise current at the metastable point, AN ESTIMATE from .noise, as the
+*                   noise bench's sigma_i_na: the pi mode held at its metastable point
+*                   (benches/meta_hold.ng), output noise of the pi-mode sum S over the mode's band
+*                   (benches/meta_band.ng) over the DC gain from I_x to S
 *   lsb_na          (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters, each
 *                   code an operating point with the pins at that code
 *   step_63_na, step_127_na, step_191_na   I_dac(c+1) - I_dac(c) at the three major carries
@@ -22,13 +23,10 @@
 *   step_over_sigma figure trimstep.step_over_sigma: step_max_na / sigma_27_na (a project row
 *                   holds it to at most 1/4.5 = 0.2222 at every corner)
 * The figures after the DAC currents come from benches/trimstep_measure.ng.
-* The operating point is checked as in the noise bench (reference current >= 0.5 uA, the eight
-* nodes together within 25 mV, positive DC gain); no figure otherwise. Stages 0 and 1 run at a few %
-* more current than stages 2-7 at some corners, which leaves a period-4 pattern (13 mV on the ff
-* process at 27 C); a decided ring spreads by hundreds of mV.
-* With --samples the DAC's and the ring's mismatch are drawn; a ring whose nodes then spread over
-* 25 mV gives no step_over_sigma, but the DAC figures still stand. The steps at codes other than
-* the three carries are not measured here (dacchar sweeps all 256 codes).
+* The operating point is checked as in the noise bench (reference current >= 0.5 uA, hold current
+* near zero, the eight nodes together within 25 mV, positive DC gain); no figure otherwise. The hold
+* stays on while the codes are stepped, so every code's operating point is the held ring's. The
+* steps at codes other than the three carries are not measured here (dacchar sweeps all 256 codes).
 
 * the circuit: ref, bias, dac, ring and latch at the metastable point (see the file's header)
 .include benches/meta_circuit.cir
@@ -40,6 +38,23 @@ let vn_spread_mv = 0
 let dc_gain = 0
 let onoise_v = 0
 let sigma_27_na = 0
+let va = 0
+let vb = 0
+let ia = 0
+let ib = 0
+let vm = 0
+let hold_na = 0
+let g0 = 0
+let ga = 0
+let gb = 0
+let fa = 0
+let fb = 0
+let fc = 0
+let nf = 0
+let fband = 0
+let ptot = 0
+let pband = 0
+let plow = 0
 let vddv = 0
 let cc = 0
 let kb = 0
@@ -64,6 +79,7 @@ if iref_op_ua lt 0.5
   let ok = 0
 end
 let vddv = v(vdd)
+source benches/meta_hold.ng
 let vn = vector(8)
 let vn[0] = v(xring.n0)
 let vn[1] = v(xring.n1)
@@ -80,16 +96,10 @@ if vn_spread_mv gt 25
   let ok = 0
 end
 
-ac lin 1 1 1
-let dc_gain = real(v(s))
-if dc_gain le 0
-  echo "trimstep: ERROR the DC gain from I_x to S is not positive; no figure"
-  let ok = 0
+source benches/meta_band.ng
+if ok eq 1
+  let sigma_27_na = sqrt(pband)/dc_gain*1e9
 end
-noise v(s) ix dec 20 1 100G 1
-setplot noise2
-let onoise_v = onoise_total
-let sigma_27_na = onoise_v/abs(dc_gain)*1e9
 echo "sigma_27_na = $&sigma_27_na"
 
 * ---- the DAC's currents at the eight codes (operating points) ----
