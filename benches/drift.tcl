@@ -218,11 +218,24 @@ proc drift::report {data noise} {
         }
         foreach end {27 m40 85} {
             set scales {}
+            set currents {}
+            set lsbs {}
             dict for {sample values} $samples {
                 lappend scales [dict get [residuals $values $sigma] scale_$end]
+                set lsb [dict get $values lsb_na_$end]
+                lappend lsbs $lsb
+                lappend currents [expr {([dict get $values bal_code_$end] - 127.5) * $lsb}]
             }
             lappend out [format "lsb_over_sigma_%s_%s = %.4f" $end $corner \
                 [lindex [stats $scales] 0]]
+
+            # balance current's spread over the draws, rho and the DAC's half range in it
+            set sigma_mm [lindex [stats $currents] 1]
+            lappend out [format "sigma_mm_%s_na_%s = %.3f" $end $corner $sigma_mm]
+            lappend out [format "rho_%s_%s = %.3f" $end $corner \
+                [expr {$sigma_mm / [dict get $sigma $end]}]]
+            lappend out [format "half_range_%s_sigma_mm_%s = %.3f" $end $corner \
+                [expr {127.5 * [lindex [stats $lsbs] 0] / $sigma_mm}]]
         }
     }
     return [join $out \n]

@@ -5,7 +5,9 @@
 #   balance codes (100.2, 101.2, 99.7), (130.6, 130.6, 131.6), (90.4, 89.4, 90.4) at 27, -40, 85:
 #   codes 100, 131, 90; z at -40 C -0.3, 0.1, 0.15; drift at -40 C -0.25, 0, 0.25 (spread 0.25,
 #   1.0 LSB); at 85 C 0.053571, -0.107143, 0 (spread 0.081832, 0.763763 LSB). The nominal part
-#   (126.0, 126.4, 125.8) drifts -0.1 and 0.021429.
+#   (126.0, 126.4, 125.8) drifts -0.1 and 0.021429. Balance currents (b - 127.5) LSB at 27 C
+#   -54.6, 6.2, -74.2 nA: sigma_mm 41.922 nA, rho 3.494, half range 127.5 x 2.0 / 41.922 = 6.083;
+#   at -40 C -65.75, 7.75, -95.25 nA: 53.043 nA, rho 5.304.
 # drift_reordered: draws 1 and 3 exchanged: the same worst residuals.
 # drift_nine: draws 1-8 alike (z 0.1 at -40 C), draw 9 at -0.3: draw 9 counts for the worst of
 #   all draws but not for seeds 1-8.
@@ -52,6 +54,12 @@ test drift-1.2 {residual of one draw} -body {
     list [dict get $r c] [format %.5f [dict get $r z_m40]] [format %.5f [dict get $r z_85]] \
         [format %.5f [dict get $r d_85]]
 } -result {100 -0.30000 0.03214 0.05357}
+
+test drift-1.4 {balance current's spread, rho and half range} -body {
+    set text [report_of drift_known]
+    lmap name {sigma_mm_27_na_tt rho_27_tt half_range_27_sigma_mm_tt sigma_mm_m40_na_tt
+        rho_m40_tt} {figure $text $name}
+} -result {41.922 3.494 6.083 53.043 5.304}
 
 test drift-1.3 {spreads at both ends} -body {
     set text [report_of drift_known]
