@@ -61,3 +61,34 @@ because the unplanted ring's offset no longer sits in the rel switches but in th
 current mix. The LSB misses sigma_noise/6 at every corner and sigma_noise/5 at -40 C. The noise
 bench also printed an NMOS-starver margin of 28.0 mV at slow (-40 C) and an ibp-sink margin of
 -16.7 mV at ss, 1.08 V, 27 C.
+
+## 4. Attempt 2: every stage tilted through its own unit
+
+Run: `make drift JOBS=3` on commit 72b8c0c (cells of attempt 2, `cells/ring.spice` and
+`cells/bias.spice` as committed in 954196b), 39 drift runs and 9 noise runs, three processes at a
+time, about 40 minutes. The table gives the figures at each corner.
+
+| figure | tt (20 draws) | slow (8) | fast (8) |
+|---|---|---|---|
+| spread to -40 C, sigma_noise | **0.154** | 0.053 | 0.030 |
+| spread to 85 C, sigma_noise | **0.126** | 0.015 | 0.033 |
+| spread to -40 C / 85 C, LSB | 0.856 / 0.859 | 0.312 / 0.104 | 0.155 / 0.217 |
+| nominal part to -40 C / 85 C, sigma_noise | 0.004 / -0.001 | 0.000 / 0.000 | 0.003 / -0.005 |
+| worst abs(z) of seeds 1-8, -40 C / 85 C | 0.107 / 0.099 | 0.142 / 0.059 | 0.089 / 0.109 |
+| ones of seeds 1-8 at -40 C, % | 46.5 to 54.3 | 44.4 to 51.4 | 46.7 to 53.6 |
+| ones of seeds 1-8 at 85 C, % | 48.2 to 53.9 | 47.7 to 50.7 | 46.2 to 54.3 |
+| worst abs(z) of all draws, -40 C / 85 C | 0.523 / 0.343 | as seeds 1-8 | as seeds 1-8 |
+| sigma_noise at 27 / -40 / 85 C, nA | 5.52 / 4.97 / 5.93 | 5.10 / 4.62 / 5.45 | 6.01 / 5.37 / 6.59 |
+| LSB/sigma_noise at 27 / -40 / 85 C | 0.155 / 0.175 / 0.144 | 0.150 / 0.171 / 0.139 | 0.168 / 0.191 / 0.155 |
+
+Seeds 1-8 lie within 35-65 % at every corner and both ends, and within the aim of 45-55 % except
+one draw at slow (44.4 % at -40 C). The nominal part and the spread at slow and fast meet their
+budgets. The spread over the 20 draws at tt misses 0.1 sigma_noise at both ends. The LSB meets
+sigma_noise/6 at tt and sigma_noise/5 everywhere.
+
+The spread at tt comes from six of the twenty draws. Seeds 1-8 drift by at most 0.3 LSB and six of
+the twelve others by at most 0.6 LSB; draws 9, 11, 12, 14, 16 and 20 move by 0.8 to 2.4 LSB to -40 C and
+by about as much the other way to 85 C. Their drift does not follow their offset at 27 C (draw 14
+sits 5 LSB above mid-code and moves +2.2 LSB to -40 C; draw 13 sits 10.6 LSB below and moves
+-0.06 LSB). The run folders differ in their seed line only. The attribution of attempt 2
+(`doc/runs/attribution.md`) is the run that says which group carries that part.
