@@ -6,6 +6,7 @@
 #   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
 #   make crossings each block's shortest benches at the six crossings of the ranges
+#   make attribution, drift, settle, trimstep   the runs of doc/runs/ of the same names
 
 PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= python3
@@ -14,10 +15,11 @@ MAGIC      ?= magic
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS       ?= 3
+ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch
 
-.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift crossings clean
+.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings clean
 
 all: build
 
@@ -81,7 +83,7 @@ tracking:
 # processes a corner; record: doc/runs/attribution.md
 attribution:
 	mkdir -p build
-	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner tt,slow --at part=1,2,3 -j $(JOBS) | tee build/attribution_sim.log
+	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner $(ATTRIBUTION_CORNERS) --at part=1,2,3 -j $(JOBS) | tee build/attribution_sim.log
 	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
 
 # one draw's balance code at 27, -40 and 85 C: 20 draws at tt, seeds 1-8 at slow and fast (their
@@ -99,6 +101,16 @@ drift:
 	$(SIGNOFF) sim signoff/chalbit.toml drift --corner slow,fast --samples 8 -j $(JOBS) | tee $(DRIFT)/slowfast_sim.log
 	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
 	tclsh benches/drift.tcl $(DRIFT)/drift $(DRIFT)/noise | tee $(DRIFT)/drift.log
+
+# mismatch samples at their own balance +-1 LSB, released for 2 us; record: doc/runs/settle.md
+settle:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chalbit.toml settle --corner tt,slow --samples 10 -j $(JOBS) | tee build/settle.log
+
+# the DAC's carry steps over 20 draws at tt against the noise; record: doc/runs/trimstep_tt.md
+trimstep:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chalbit.toml trimstep --corner tt --samples 20 -j $(JOBS) | tee build/trimstep_tt.log
 
 # crossings: the record is doc/runs/crossings.md (updated by hand from build/crossings.log)
 crossings:

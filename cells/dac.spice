@@ -1,10 +1,10 @@
 * dac: 8-bit binary-weighted differential trim current DAC (Chalbit, sg13_lv)
 *
 * Ports: vdd vss idac c0..c7 tp tn
-*   idac   the bias SINKS idac (tracking law, about 0.5 uA at tt) out of the PMOS master diode (XMM0-XMM37);
+*   idac   the bias SINKS idac (tracking law, about 0.25 uA at tt) out of the PMOS master diode (XMM0-XMM37);
 *   c0..c7 trim code pins (c7 = MSB), full-swing CMOS levels;
-*   tp, tn outputs: currents flow OUT of the DAC INTO the ring's stage-0 (tp) and stage-1 (tn)
-*          NMOS-starver master diodes (quiet DC nodes, a few hundred mV).
+*   tp, tn outputs: currents flow OUT of the DAC INTO the ring's tilt masters (tp: the even stages'
+*          tilt units, tn: the odd stages'), quiet DC nodes at 0.11 to 0.28 V.
 *
 * Function: every unit source is a PMOS mirror of the master. Bit k has 2^k units, in instances of
 * at most 16 units (m <= 16 on the kit device; bits 4-7 repeat a 16-unit instance 1, 2, 4 and 8
@@ -17,16 +17,12 @@
 * and wire, so capacitance and leakage are equal on tp and tn.
 *
 * THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; the master diode is
-* NMAST = 600 such units (37 instances of 16 and one of 8, XMM0-XMM37), so I_u = idac/600 (0.83 nA at idac = 0.5 uA: LSB = 2*I_u = 1.69 nA at tt,
-* 0.21 uA into the ring in all). Sized from the ring's two numbers at tt (schematic; the recorded
-* run "rho at tt" under doc/runs, `make rho`: balance over 20 mismatch samples and the noise bench):
-*   sigma_noise = 11.12 nA (an estimate from .noise at the metastable point),
-*   sigma_mm    = 36.9 nA (sample deviation of the balance current), rho = 3.32.
-* LSB <= sigma_noise/6: 1.69 nA (1.683 nA mean over the 20 samples) gives
-* sigma_noise/6.6 (10 % margin; the budget at the other corners and temperatures is sigma_noise/5).
-* Range: 255 LSB = 431 nA, +-215 nA about mid-code: +-5.8 sigma_mm (budget +-4 sigma_mm).
-* With NMAST = 500 (LSB 2.02 nA) the first ring met sigma_noise/6 by only 0.3 %, and a wider NMOS
-* switch in the ring later lowered sigma_noise by 8 %.
+* NMAST = 600 such units (37 instances of 16 and one of 8, XMM0-XMM37), so I_u = idac/600 (0.43 nA
+* at idac = 0.25 uA: LSB = 2*I_u = 0.85 nA at tt). Checked against the ring's figures on the
+* schematic (the drift run, doc/runs/drift.md, attempt 2): sigma_noise 5.52 nA at tt over the
+* pi mode's band (an estimate from .noise), so LSB = sigma_noise/6.5 (budget sigma_noise/6; at
+* most sigma_noise/5.2 at every corner and temperature); sigma_mm 10.8 nA over 20 draws at tt, so
+* the half range of 127.5 LSB is 10 sigma_mm (budget 4).
 * Same geometry for master and units, so the ratio is a pure device count and does not move with
 * temperature or process.
 *
@@ -39,9 +35,10 @@
 *           no cascode: tp and tn sit at matched master-diode voltages, and the unit's drain moves
 *           only by their difference (a few mV) when its bit toggles.
 *   switches NMOS W=0.2u L=0.13u (minimum gate area), bulk at vss, gates driven rail to rail.
-*           tp, tn and the bit nodes sit at 0.2-0.35 V, so an OFF NMOS (gate 0 V) sees only
-*           ~0.2 V across its gate and its junctions: at fast (ff, 1.32 V, 85 C) the whole off side
-*           leaks ~2.5 pA (LSB/800). PMOS switches were tried first and leaked 86 pA there (gate-
+*           An OFF NMOS (gate 0 V) sees only the tp/tn voltage across its gate and junctions. With
+*           the ring's tilt masters that is 0.11 V at fast (ff, 1.32 V, 85 C), and the off side
+*           leaks 41 pA there (LSB/21, against LSB/500; dacchar at fast); with the earlier
+*           masters at 0.19 V it leaked 2.2 pA. PMOS switches were tried first and leaked 86 pA there (gate-
 *           drain tunnelling and gate-edge junction current with ~1.1 V across the off gate); larger
 *           NMOS switches lose the tilt to on-state gate tunnelling (W=1u L=0.5u reversed the MSB
 *           step at fast), so minimum area it is. On (gate vdd) it passes up to 128 nA with
