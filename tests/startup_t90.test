@@ -52,16 +52,16 @@ proc t90_limit {} {
 # known crossings
 # name: crossing times (us) of ref, ibn, idac; end values (uA); expected t90_us
 set live {
-    live        {{11.0 8.2 5.5}  {1.0 1.0 0.5} 11.0}
-    idac_latest {{9.1 11.0 13.0} {1.0 1.0 0.5} 13.0}
-    ibn_latest  {{8.2 14.0 11.0} {1.0 1.0 0.5} 14.0}
-    late        {{25.0 8.2 5.5}  {1.0 1.0 0.5} 25.0}
-    dip_ref     {{15.0 8.2 5.5}  {1.0 1.0 0.5} 15.0}
-    dip_ibn     {{8.2 15.0 5.5}  {1.0 1.0 0.5} 15.0}
-    dip_idac    {{8.2 8.2 15.0}  {1.0 1.0 0.5} 15.0}
-    weak        {{11.0 8.2 5.5}  {0.6 0.6 0.3} 11.0}
-    creep       {{65.0 8.2 5.5}  {1.0 1.0 0.5} 65.0}
-    from_above  {{11.0 8.2 0.0}  {1.0 1.0 0.5} 11.0}
+    live        {{11.0 8.2 5.5}  {1.0 1.0 0.25} 11.0}
+    idac_latest {{9.1 11.0 13.0} {1.0 1.0 0.25} 13.0}
+    ibn_latest  {{8.2 14.0 11.0} {1.0 1.0 0.25} 14.0}
+    late        {{25.0 8.2 5.5}  {1.0 1.0 0.25} 25.0}
+    dip_ref     {{15.0 8.2 5.5}  {1.0 1.0 0.25} 15.0}
+    dip_ibn     {{8.2 15.0 5.5}  {1.0 1.0 0.25} 15.0}
+    dip_idac    {{8.2 8.2 15.0}  {1.0 1.0 0.25} 15.0}
+    weak        {{11.0 8.2 5.5}  {0.6 0.6 0.15} 11.0}
+    creep       {{65.0 8.2 5.5}  {1.0 1.0 0.25} 65.0}
+    from_above  {{11.0 8.2 0.0}  {1.0 1.0 0.25} 11.0}
 }
 dict for {name expect} $live {
     lassign $expect times ends t90

@@ -15,5 +15,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 10u 2p)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 0 10u 2p)
+Iidac idac vss PWL(0 0 10u 1p)
 .ends bias

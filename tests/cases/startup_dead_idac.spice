@@ -1,7 +1,7 @@
 * Test input of tests/startup_t90.test (benches/t90_measure.ng, the figure t90_us).
 * Stand-ins for the ref and bias cells, same ports, no transistors: each current the script reads is a
 * PWL source, so its 90 % crossing is known (linear pieces; times in s, currents in A).
-* Case dead_idac: idac ends at 0.2 uA (0.4 of typical, below half), ref and ibn as in case live:
+* Case dead_idac: idac ends at 0.1 uA (0.4 of typical, below half), ref and ibn as in case live:
 * t90_us = 1000.
 .subckt ref vdd vss pb pc
 * ref branch current, through the 0 V ammeter Vm1 that the script probes as i(v.xref.vm1)
@@ -15,5 +15,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 1u 0 9u 1u)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 0 1u 0 6u 0.2u)
+Iidac idac vss PWL(0 0 1u 0 6u 0.1u)
 .ends bias

@@ -1,7 +1,7 @@
 * Test input of tests/startup_t90.test (benches/t90_measure.ng, the figure t90_us).
 * Stand-ins for the ref and bias cells, same ports, no transistors: each current the script reads is a
 * PWL source, so its 90 % crossing is known (linear pieces; times in s, currents in A).
-* Case dip_idac: as dip_ref, on idac at half scale (0.6 uA peak, 0.25 uA dip, 0.5 uA end): first
+* Case dip_idac: as dip_ref, on idac at half scale (0.3 uA peak, 0.125 uA dip, 0.25 uA end): first
 * crossing 4.75 us, last 15.0 us; ref 8.2 us, ibn 8.2 us: t90_us = 15.0.
 .subckt ref vdd vss pb pc
 * ref branch current, through the 0 V ammeter Vm1 that the script probes as i(v.xref.vm1)
@@ -15,5 +15,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 1u 0 9u 1u)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 0 1u 0 6u 0.6u 8u 0.6u 10u 0.25u 11u 0.25u 16u 0.5u)
+Iidac idac vss PWL(0 0 1u 0 6u 0.3u 8u 0.3u 10u 0.125u 11u 0.125u 16u 0.25u)
 .ends bias

@@ -1,8 +1,8 @@
 * Test input of tests/startup_t90.test (benches/t90_measure.ng, the figure t90_us).
 * Stand-ins for the ref and bias cells, same ports, no transistors: each current the script reads is a
 * PWL source, so its 90 % crossing is known (linear pieces; times in s, currents in A).
-* Case from_above: idac starts at 3 uA (a start-up assist pulling the line) and settles to 0.5 uA at
-* 20 us, never below 0.45 uA: t_idac_us = 0; ref crosses 0.9 uA at 11.0 us, ibn at 8.2 us:
+* Case from_above: idac starts at 1.5 uA (a start-up assist pulling the line) and settles to 0.25 uA at
+* 20 us, never below 0.225 uA: t_idac_us = 0; ref crosses 0.9 uA at 11.0 us, ibn at 8.2 us:
 * t90_us = 11.0.
 .subckt ref vdd vss pb pc
 * ref branch current, through the 0 V ammeter Vm1 that the script probes as i(v.xref.vm1)
@@ -16,5 +16,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 1u 0 9u 1u)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 3u 20u 0.5u)
+Iidac idac vss PWL(0 1.5u 20u 0.25u)
 .ends bias

@@ -1,7 +1,7 @@
 * Test input of tests/startup_t90.test (benches/t90_measure.ng, the figure t90_us).
 * Stand-ins for the ref and bias cells, same ports, no transistors: each current the script reads is a
 * PWL source, so its 90 % crossing is known (linear pieces; times in s, currents in A).
-* Case live: ref crosses 0.9 uA at 11.0 us, ibn 0.9 uA at 8.2 us, idac 0.45 uA at 5.5 us; ref is the
+* Case live: ref crosses 0.9 uA at 11.0 us, ibn 0.9 uA at 8.2 us, idac 0.225 uA at 5.5 us; ref is the
 * latest (ref > ibn > idac): t90_us = 11.0.
 .subckt ref vdd vss pb pc
 * ref branch current, through the 0 V ammeter Vm1 that the script probes as i(v.xref.vm1)
@@ -15,5 +15,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 1u 0 9u 1u)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 0 1u 0 6u 0.5u)
+Iidac idac vss PWL(0 0 1u 0 6u 0.25u)
 .ends bias

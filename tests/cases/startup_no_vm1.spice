@@ -15,5 +15,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 1u 0 9u 1u)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 0 1u 0 6u 0.5u)
+Iidac idac vss PWL(0 0 1u 0 6u 0.25u)
 .ends bias

@@ -1,7 +1,7 @@
 * Test input of tests/startup_t90.test (benches/t90_measure.ng, the figure t90_us).
 * Stand-ins for the ref and bias cells, same ports, no transistors: each current the script reads is a
 * PWL source, so its 90 % crossing is known (linear pieces; times in s, currents in A).
-* Case weak: each end value at 0.6 of its typical value (ref 0.6 uA, ibn 0.6 uA, idac 0.3 uA), above
+* Case weak: each end value at 0.6 of its typical value (ref 0.6 uA, ibn 0.6 uA, idac 0.15 uA), above
 * the half that counts as dead; crossings of 90 % of those values at 11.0, 8.2 and 5.5 us: t90_us = 11.0.
 .subckt ref vdd vss pb pc
 * ref branch current, through the 0 V ammeter Vm1 that the script probes as i(v.xref.vm1)
@@ -15,5 +15,5 @@ Rpc pc vss 1meg
 * ibn sourced into the test deck's load, ibp and idac sunk from its loads
 Iibn vdd ibn PWL(0 0 1u 0 9u 0.6u)
 Iibp ibp vss PWL(0 0 1u 0 9u 1u)
-Iidac idac vss PWL(0 0 1u 0 6u 0.3u)
+Iidac idac vss PWL(0 0 1u 0 6u 0.15u)
 .ends bias
