@@ -7,18 +7,20 @@
 *        cascode gate: every NMOS copy (unit 1u/4u + cascode 4u/1u) runs at V_DS = V_GS(Nd1) like Nd1.
 *   ibp  sinks 1.00 uA (tt) from the ring's PMOS master diode (base current of its tilt masters): 5 NMOS units (1:5).
 *   idac sinks the DAC master current, 0.25 uA at tt, = PTAT part + CTAT part (tracking law):
-*        PTAT: Np/Npc, a copy of the leg of width WPTAT (um, unit 1u = 0.2 uA);
+*        PTAT: Np/Npc, the narrowest leg copy at four times its length (12.5 nA, 5 % of idac);
 *        CTAT: Nf, a source follower on vk whose source sits at ~V_GS(Nd1) (Nd2 and Nf share body
 *              bias and roughly current density), across R2 (rppd, 0.5u wide, LCTAT um long):
 *              I = V_GS/R_rppd.
-*        The ring's offset is carried by its NMOS starvers in moderate inversion, whose coefficient
-*        rises about 5 % to -40 C and falls about 5 % to 85 C against 1/R, so I_dac is mostly
-*        CTAT: +1.9 % at -40 C and -1.3 % at 85 C against 27 C (op, tt).
+*        The mix is set from the attribution of the ring (doc/runs/attribution.md, attempt 2):
+*        the starvers' coefficient over the LSB rose 3.6 % to -40 C and fell 5.3 % to 85 C with
+*        I_dac +2.2 % / -1.5 %, and the least drift over all planted groups asked the LSB law
+*        x1.031 and x0.957 on that. Now I_dac is +6.4 % at -40 C and -5.0 % at 85 C against
+*        27 C (dacbias, tt).
 *        No self-biased loop here: vk and nb come from the reference, so this cell has no zero state
 *        of its own and no loop for refloop (R9 is met by the absence of the loop).
 *
 *   DAC start-up assist.  The DAC's master and units hang ~25 pF of gate on the idac line (855 units
-*        of 20 um2, sized for matching), and at power-up that line rises with vdd; idac alone (0.5 uA)
+*        of 20 um2, sized for matching), and at power-up that line rises with vdd; idac alone (then 0.5 uA)
 *        then slews it down to its operating point in ~25 us at slow, and the first releases after
 *        the ramp saw no trim at all (function at slow, first cycle wrong; doc/notes).  XPD, a small
 *        PMOS on the idac line, compares the DAC master's current (scaled ~40x) with XND's ~9 nA
@@ -27,10 +29,10 @@
 *        In operation it draws XND's ~9 nA; XI1 has no static current with xd at a rail.
 *
 *   THE PTAT:CTAT MIX:
-*        WPTAT = 0.15 (um)  -- the narrowest leg copy; more width: more PTAT, I_dac rises with T
-*        LCTAT = 2600 (um)  -- longer R2: less CTAT; both set I_dac's size (LSB 0.85 nA at tt)
+*        XNp L       -- shorter: more PTAT, I_dac rises with T
+*        LCTAT (um)  -- longer R2: less CTAT; both set I_dac's size (LSB 0.85 nA at tt)
 .subckt bias vdd vss pb pc ibn ibp idac
-.param wptat=0.15 lctat=2600
+.param lctat=2250
 * ibn: 1.00 uA out
 XPn sn pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPnc ibn pc sn vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -43,9 +45,9 @@ XNd1 nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd
 * No cascode: ibp only sets the tilt masters' base current, and at ss, 1.08 V, 85 C the ring's
 * PMOS diode left a cascode 38 mV short of saturation.
 XNo ibp nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* idac, PTAT part (width wptat)
-XNp sp nb vss vss sg13_lv_nmos w={wptat*1u} l=4u ng=1 m=1 as={wptat*0.34p} ad={wptat*0.34p} ps={2*(wptat+0.34)*1u} pd={2*(wptat+0.34)*1u}
-XNpc idac vk sp vss sg13_lv_nmos w={4*wptat*1u} l=1u ng=1 m=1 as={4*wptat*0.34p} ad={4*wptat*0.34p} ps={2*(4*wptat+0.34)*1u} pd={2*(4*wptat+0.34)*1u}
+* idac, PTAT part: a quarter of the narrowest leg copy's current, 5 % of idac
+XNp sp nb vss vss sg13_lv_nmos w=0.15u l=16u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNpc idac vk sp vss sg13_lv_nmos w=0.6u l=1u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * idac, CTAT part: V_GS / R2 (length lctat)
 XNf idac vk sc vss sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XR2 sc vss vss rppd w=0.5e-6 l={lctat*1e-6}
