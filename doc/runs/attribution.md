@@ -110,3 +110,48 @@ switches and the ties, with 9 % of sigma_mm together, hold half of the cold drif
 stage-0/1 starvers and their diodes drift twice as much per nA of offset as the starvers of
 stages 2-7, because their current is a PMOS copy of ibp plus the DAC's own current, two laws in
 one device.
+
+## 4. Attempt 2: a tilt unit in every stage
+
+Run: `make attribution JOBS=3` on commit e5367c4 (cells of attempt 2 as committed in 954196b),
+three processes a corner, about 30 minutes for tt and slow. The closure is against
+`doc/runs/drift.md`, attempt 2. The table gives each group's share at tt; the figures in
+brackets are those of slow.
+
+| group (count) | offset at 27 C, nA | share of sigma_mm^2 | drift to -40 C, LSB | drift to 85 C, LSB |
+|---|---|---|---|---|
+| NMOS starvers XNS (8) | 11.10 (9.92) | 88.3 % | 0.538 (0.377) | 0.726 (0.549) |
+| tilt units XNT (8) | 2.18 (1.92) | 3.4 % | 0.355 (0.208) | 0.274 (0.178) |
+| tilt masters XMD0/XMD1 (2) | 2.16 (1.94) | 3.3 % | 0.294 (0.237) | 0.177 (0.186) |
+| trip devices XPI (8) | 1.54 (1.28) | 1.7 % | 0.431 (0.332) | 0.327 (0.336) |
+| NMOS switches XNI (8) | 1.02 (0.76) | 0.7 % | 0.287 (0.093) | 0.769 (0.030) |
+| base-current copies XC0/XC1 (2) | 0.69 (0.65) | 0.4 % | 0.134 (0.170) | 0.135 (0.146) |
+| DAC unit and master | 0.21 (0.13) | < 0.1 % | 0.223 (0.066) | 0.383 (0.022) |
+| every other group | < 0.45 | < 0.2 % | < 0.1 | < 0.13 |
+
+Two plants at tt gave a shift that is not antisymmetric in the sign of the plant, a failed
+balance search rather than a drift: the dummy input pair's w at -1 sigma at 27 C (-1.32 nA, against
+0.04 to 0.05 nA at every other temperature and sign) and the latch input pair's w at +1 sigma at
+85 C (-8.34 nA against 0.05 nA). They are left out of the sums below; the printed sums
+(`attr_drift_m40_lsb_tt = 2.073`, `attr_drift_85_lsb_tt = 7.235`) hold them. The NMOS switches' w
+plant at tt is also lopsided (-0.26 nA against +0.21 nA at 27 C and -40 C) and is kept.
+
+| figure | tt | slow |
+|---|---|---|
+| sigma_mm from the groups, nA | 11.81 | 10.42 |
+| drift to -40 C / 85 C from the groups without the two failed plants, LSB | 0.940 / 1.245 | 0.637 / 0.717 |
+| drift spread of the draws to -40 C / 85 C, LSB | 0.856 / 0.859 (20 draws) | 0.312 / 0.104 (8 draws) |
+| groups over draws, -40 C / 85 C | 1.10 / 1.45 | 2.0 / 6.9 |
+
+The attribution stands at -40 C at tt (within 20 %) and misses at 85 C at tt and at both ends at
+slow. At slow the eight draws are seeds 1-8, which drift little at tt too (doc/runs/drift.md), so
+their spread is small against what the groups give; at tt the NMOS switches' lopsided w plant
+holds 0.76 LSB of the 85 C sum, and without it the sum is 0.984 LSB, 1.15 times the draws.
+
+The starvers now carry 88 % of sigma_mm and the largest single share of the drift, and their
+coefficient over the LSB rose 3.6 % to -40 C and fell 5.3 % to 85 C: the DAC's law is flatter
+than theirs. The tilt units and masters go the same way (+10 % and -8 %), the trip devices and the
+starvers' factuo and w terms the other way (-17 % and +21 %). Over all plants the least drift asks
+the LSB law x1.031 at -40 C and x0.957 at 85 C, which would bring the tt sums from 0.896 / 0.984 to
+0.773 / 0.783 LSB (about 0.135 / 0.112 sigma_noise), still above the budget of 0.1 sigma_noise. That
+law is attempt 3 (`cells/bias.spice`).
