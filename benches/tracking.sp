@@ -13,7 +13,7 @@
 * XPI3 (the trip-point device). It is sized in the run itself: at 27 C the balance current is found
 * (bisection to LSB/16) at delvto = +dcal and -dcal; slope = the shift of I_bal per volt of delvto;
 * the planted offset is dvt = nsig * sigma_mm / |slope|, then +dvt ("pos") and -dvt ("neg").
-* sigma_mm is the parameter sigma_mm_na below (the balance current's mismatch sigma, 36.9 nA as the rho run at tt measured;
+* sigma_mm is the parameter sigma_mm_na below (the balance current's mismatch sigma, 10.8 nA over the drift run's 20 draws at tt;
 * `--at sigma_mm_na=N` sets another), read through a bench source; nsig and dcal are set on the
 * first lines of the control block.
 *
@@ -47,7 +47,7 @@
 * no noise, no extraction; it finds no mix, it only measures the one in cells/bias.spice.
 
 * the balance current's mismatch sigma, nA; the planted device: 0 = XNS3, 1 = XPI3
-.param sigma_mm_na = 36.9
+.param sigma_mm_na = 10.8
 .param plant_xpi3 = 0
 
 Vdd vdd 0 {vdd}
