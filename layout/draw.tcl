@@ -142,8 +142,9 @@ proc draw::cell_terminals {def} {
 }
 
 # Place a kit device with the centre of its diffusion (between D and S, or at S1 for two fingers)
-# at (x, y). orient is 0, h (mirrored left to right), v or 180. Afterwards draw::at INST TERMINAL
-# gives each terminal's centre in the edit cell.
+# at (x, y). orient is 0, h (mirrored left to right), v, 180, or 90 and 270 (turned clockwise, so
+# that the channel runs along y). Afterwards draw::at INST TERMINAL gives each terminal's centre in
+# the edit cell.
 proc draw::device {inst model x y orient args} {
     variable pin
     select clear
@@ -182,6 +183,8 @@ proc draw::turn {orient x y} {
         h   {return [list [expr {-$x}] $y]}
         v   {return [list $x [expr {-$y}]]}
         180 {return [list [expr {-$x}] [expr {-$y}]]}
+        90  {return [list $y [expr {-$x}]]}
+        270 {return [list [expr {-$y}] $x]}
         default {error "draw::turn: orientation $orient"}
     }
 }
