@@ -13,7 +13,7 @@ MAGIC      ?= magic
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS    := latch
+LAYOUTS    := latch ring
 
 .PHONY: all build layout measure layout-png test signoff check demo rho tracking clean
 
