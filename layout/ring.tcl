@@ -555,15 +555,22 @@ proc build {} {
     draw::tie_row well [expr {$x_start + 0.3}] [expr {$x_edge - 0.3}] $level(vdd) $rail_width
     draw::rect nwell $x_start $level(well_bottom) $x_edge $level(well_top)
 
-    # the band's vdd line on each side of the notch, fed from the vdd rail at both ends
-    set strap1 [expr {$left - 2.0}]
-    set strap2 [expr {$right + 1.2}]
-    draw::wire metal1 0.3 $strap1 $level(band_vdd) [expr {$notch1 - 4.0}] $level(band_vdd)
-    draw::wire metal1 0.3 [expr {$notch2 + 4.0}] $level(band_vdd) $strap2 $level(band_vdd)
-    foreach x [list $strap1 $strap2] {
-        draw::via1 $x $level(vdd)
-        draw::via1 $x $level(band_vdd)
-        draw::wire metal2 0.3 $x $level(vdd) $x $level(band_vdd)
+    # the band's vdd line over the input pairs on each side of the notch, fed from the vdd rail at
+    # that end of the row
+    foreach side {left right} strap [list [expr {$left - 2.0}] [expr {$right + 1.2}]] {
+        set reach {}
+        foreach {column nodes} $pairs {
+            set x [expr {$column * $pitch}]
+            if {$column != $latch_column && ($x < $latch_x) == ($side eq "left")} {
+                lappend reach [expr {$x + ($side eq "left" ? 2.2 : -2.2)}]
+            }
+        }
+        if {[llength $reach] == 0} continue
+        set end [tcl::mathfunc::[expr {$side eq "left" ? "max" : "min"}] {*}$reach]
+        draw::wire metal1 0.3 $strap $level(band_vdd) $end $level(band_vdd)
+        draw::via1 $strap $level(vdd)
+        draw::via1 $strap $level(band_vdd)
+        draw::wire metal2 0.3 $strap $level(vdd) $strap $level(band_vdd)
     }
 
     # ports
