@@ -426,27 +426,21 @@ proc pair {column left right} {
 }
 
 # ---- bias devices ------------------------------------------------------------------------------
-# Right of the row, one column each: the NMOS master diodes at the starvers' level, MD0 and MD1 as
-# two halves each in the order A B B A between the halves of MDN; below them, at the PMOS starvers'
-# level, MDP's halves outside and the copies XC0 and XC1 side by side in the middle (half of 0.75 um
-# is off the 10 nm grid, so the copies are not split).
+# Right of the row, one column each: the NMOS master diodes at the starvers' level, MD0 and MD1 side
+# by side between the two halves of MDN; below them, at the PMOS starvers' level, the copies XC0
+# and XC1 between the two halves of MDP. Each master diode has its starver's width: a diode split
+# into narrower halves mirrors another current in weak inversion.
 
 proc bias {x0} {
     global bias_devices level
     set t $bias_devices
-    set w_n [size $t MDN w]
-    set w_p [size $t MDP w]
-    set w_c [size $t XC0 w]
-    set half_n [expr {[size $t MD0 w] / 2.0}]
 
-    #   NMOS  w        net   PMOS  w        net
+    #   NMOS  w                 net  PMOS  w                 net
     set columns [list \
-        MDNa  $w_n     ibn   MDPa  $w_p     ibp \
-        MD0a  $half_n  tp    {}    {}       {}  \
-        MD1a  $half_n  tn    XC0   $w_c     tp  \
-        MD1b  $half_n  tn    XC1   $w_c     tn  \
-        MD0b  $half_n  tp    {}    {}       {}  \
-        MDNb  $w_n     ibn   MDPb  $w_p     ibp]
+        MDNa  [size $t MDN w]   ibn  MDPa  [size $t MDP w]   ibp \
+        MD0   [size $t MD0 w]   tp   XC0   [size $t XC0 w]   tp  \
+        MD1   [size $t MD1 w]   tn   XC1   [size $t XC1 w]   tn  \
+        MDNb  [size $t MDN w]   ibn  MDPb  [size $t MDP w]   ibp]
 
     set x $x0
     set previous 0
@@ -464,7 +458,6 @@ proc bias {x0} {
 
         # PMOS below it: source down to vdd, gate on ibp; the diode's drain to its gate contact,
         # a copy's drain up to its line beside the diodes' gate contacts
-        if {$pmos eq ""} continue
         place $pmos pmos $w_pmos [size $t MDP l] $x $level(ps) 90 right
         lassign [draw::at $pmos D] xd yd
         set xg [lindex [gate $pmos] 0]
