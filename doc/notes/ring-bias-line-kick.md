@@ -17,4 +17,6 @@ a switching net is worth codes.
 between two ibn lines; the rel line of XNR and the ties moved below XNI, next to the channel's vss
 shield; no input pair is hosted in the columns of stages 0 and 1. The extraction then gives tp and
 tn no coupling to rel or to any ring node above 0.07 fF, and the same run gives balance code 126.4
-at tt (121.1 at slow, 127.9 at fast).
+at tt (121.1 at slow, 127.9 at fast). The slow figure was still off because of split master diodes
+(Master diodes and copies split into halves, under doc/notes); with them whole the same run gives
+127.1, 126.0 and 127.9 at tt, slow and fast.
