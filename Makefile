@@ -5,6 +5,7 @@
 # Longer runs whose results are recorded under doc/runs/ (failures too):
 #   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
+#   make crossings each block's shortest benches at the six crossings of the ranges
 
 PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= python3
@@ -12,10 +13,11 @@ SIGNOFF    ?= signoff
 MAGIC      ?= magic
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS       ?= 3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch ring
 
-.PHONY: all build layout measure layout-png test signoff check demo rho tracking clean
+.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift crossings clean
 
 all: build
 
@@ -57,8 +59,10 @@ signoff:
 
 check: build test signoff
 
+# demo: the summary line, then each release's bit from the run's log
 demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
+	@grep -E '^(release [0-9]+:|good_cycles|iavg16_ua)' build/signoff/chalbit.sim.top/spec/top/tt/run.log
 
 # rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.py; the
 # record is doc/runs/rho_tt.md (updated by hand from the printed figures).
@@ -72,6 +76,35 @@ rho:
 tracking:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
+
+# single-device plants of the four mismatch terms at -40, 27 and 85 C, tt and slow, three
+# processes a corner; record: doc/runs/attribution.md
+attribution:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner tt,slow --at part=1,2,3 -j $(JOBS) | tee build/attribution_sim.log
+	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
+
+# one draw's balance code at 27, -40 and 85 C: 20 draws at tt, seeds 1-8 at slow and fast (their
+# process and supply), the nominal part at each, and the noise at each corner and temperature;
+# record: doc/runs/drift.md
+DRIFT := build/drift
+drift:
+	rm -rf $(DRIFT) && mkdir -p $(DRIFT)/drift
+	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast --at temp=-40,27,85 -j $(JOBS) | tee $(DRIFT)/noise_sim.log
+	cp -r build/signoff/chalbit.sim.noise/spec/noise $(DRIFT)/noise
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt,slow,fast -j $(JOBS) | tee $(DRIFT)/nominal_sim.log
+	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner tt --samples 20 -j $(JOBS) | tee $(DRIFT)/tt_sim.log
+	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
+	$(SIGNOFF) sim signoff/chalbit.toml drift --corner slow,fast --samples 8 -j $(JOBS) | tee $(DRIFT)/slowfast_sim.log
+	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
+	tclsh benches/drift.tcl $(DRIFT)/drift $(DRIFT)/noise | tee $(DRIFT)/drift.log
+
+# crossings: the record is doc/runs/crossings.md (updated by hand from build/crossings.log)
+crossings:
+	mkdir -p build
+	$(SIGNOFF) run signoff/crossings/chalbit_crossings.toml --only spec -j 2 > build/crossings.log 2>&1; \
+	  rc=$$?; cat build/crossings.log; exit $$rc
 
 clean:
 	rm -rf build
