@@ -35,6 +35,7 @@ layout:
 	    || { cat build/layout/$$cell/magic.log; exit 1; }; \
 	  grep "^$$cell:" build/layout/$$cell/magic.log; \
 	  test -s build/gds/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; \
+	  $(PYTHON_EXE) layout/extblock.py build/gds/$$cell.gds || exit 1; \
 	done
 
 # Substrate-tie distance (LU.b) and wide-metal spaces of each drawn block, printed.

@@ -4,8 +4,12 @@
 # Usage: tclsh devices.tcl NETLIST CELL SCHEMATIC OUT NAME ...
 # Writes OUT, an ngspice script of lines "set dev_NAME = INSTANCE", so that a bench can reach a
 # device of an extracted cell, whose instances Magic numbers anew, as @n.xring.{$dev_xns0}....
-# A device is known by its model, gate, bulk, the pair of its other two nets, W and L. A name
-# that finds no device, or more than one, in either netlist is an error, and OUT is not written.
+# A device is known by its model, gate, bulk, the pair of its other two nets, W and L. A device of
+# m=N may stand in the netlist as N instances of m=1 (an extraction draws each unit): dev_NAME is
+# then the list ( INSTANCE ... ), and a bench plants or probes every unit alike. OUT also holds
+# every unit of the names given, in their order, as devunits, and each unit's name number as
+# devowner. A name that finds no device, or devices of another total m, in either netlist is an
+# error, and OUT is not written.
 
 proc fail {message} {
     puts stderr "devices: $message"
@@ -78,6 +82,7 @@ proc mos_devices {path cell} {
         lassign [lrange $words 1 4] drain gate source bulk
         set w ""
         set l ""
+        set m 1
         foreach word [lrange $words 6 end] {
             if {[regexp {^w=(.+)$} $word -> value]} {
                 set w [number $value]
@@ -85,13 +90,20 @@ proc mos_devices {path cell} {
             if {[regexp {^l=(.+)$} $word -> value]} {
                 set l [number $value]
             }
+            if {[regexp {^m=(.+)$} $word -> value]} {
+                set m $value
+            }
         }
         if {$w eq "" || $l eq ""} {
             fail "$path: $head has no plain W and L"
         }
+        if {![string is integer -strict $m] || $m < 1} {
+            fail "$path: $head has no whole m"
+        }
         set pair [lsort [list $drain $source]]
         set key [list $model $gate $bulk $pair [format %.4g $w] [format %.4g $l]]
         dict set devices $head $key
+        set ::units($path,$head) $m
     }
     if {$found != 1} {
         fail "$path: no single .subckt $cell"
@@ -117,6 +129,9 @@ set simulated [mos_devices $netlist $cell]
 set drawn [mos_devices $schematic $cell]
 
 set lines [list "*ng_script" "* written by benches/devices.tcl from $netlist"]
+set number 0
+set all {}
+set owners {}
 foreach name [lrange $argv 4 end] {
     set name [string tolower $name]
     if {![dict exists $drawn $name]} {
@@ -128,11 +143,26 @@ foreach name [lrange $argv 4 end] {
         fail "$schematic: $name is not told apart from [join $twins {, }] by its nets and size"
     }
     set found [matches $simulated $key]
-    if {[llength $found] != 1} {
-        fail "$netlist: [llength $found] devices match $name ($key)"
+    set total 0
+    foreach instance $found {
+        incr total $units($netlist,$instance)
     }
-    lappend lines "set dev_$name = [lindex $found 0]"
+    set wanted $units($schematic,$name)
+    if {[llength $found] == 0 || $total != $wanted} {
+        fail "$netlist: [llength $found] devices of m $total in all match $name of m=$wanted ($key)"
+    }
+    if {[llength $found] == 1} {
+        lappend lines "set dev_$name = [lindex $found 0]"
+    } else {
+        lappend lines "set dev_$name = ( [join $found] )"
+    }
+    incr number
+    foreach instance $found {
+        lappend all $instance
+        lappend owners $number
+    }
 }
+lappend lines "set devunits = ( [join $all] )" "set devowner = ( [join $owners] )"
 
 if {[catch {open $out w} channel]} {
     fail "cannot write $out"

@@ -93,22 +93,4 @@ XD6 vdd n6 dt67 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1 as=0.17p ad=0.17p ps=1.6
 XD7 vdd n7 dt67 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDT67 dt67 vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- wire loads -------------------------------------------------------------------------------
-* Node tracks run the row of ten columns (about 6 um each, 60 um): 6 fF, plus 1 fF for the tie
-* resistor and its branch.
-xw_n0 n0 vss cparasitic c=7f
-xw_n1 n1 vss cparasitic c=7f
-xw_n2 n2 vss cparasitic c=7f
-xw_n3 n3 vss cparasitic c=7f
-xw_qb qb vss cparasitic c=7f
-xw_qa qa vss cparasitic c=7f
-xw_n6 n6 vss cparasitic c=7f
-xw_n7 n7 vss cparasitic c=7f
-xw_dt01 dt01 vss cparasitic c=0.5f
-xw_dt23 dt23 vss cparasitic c=0.5f
-xw_dt67 dt67 vss cparasitic c=0.5f
-xw_ibn ibn vss cparasitic c=6f
-xw_ibp ibp vss cparasitic c=0.5f
-xw_tp tp vss cparasitic c=6f
-xw_tn tn vss cparasitic c=6f
 .ends ring

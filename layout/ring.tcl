@@ -8,52 +8,54 @@ source [file join $here draw.tcl]
 set gds [file join [file dirname $here] build gds ring.gds]
 
 # ---- devices (as in cells/ring.spice) -----------------------------------------------------------
-# fingers: parallel single-finger devices side by side. Stage nets: out is the stage's node, in
-# the node before it, far the node four stages on, bias its starver gate (ibn; tp in stage 0, tn in
-# stage 1); sp, x and sn are the stage's own. The tie XT is drawn in stages 0 to 3 only.
+# Stage nets: out is the stage's node, in the node before it, x the stage's own, tilt tp in even
+# stages and tn in odd ones. A device left out of a table is left out of the drawing.
 
-#   name  kind  w      l     fingers  drain  gate  source
+#   name  kind  w      l     drain  gate  source
 set stage_devices {
-    XT    nmos  0.3    1     1        out    rel   far
-    XNI   nmos  2      0.2   1        out    in    x
-    XNR   nmos  1      0.13  1        x      rel   sn
-    XNS   nmos  4      4     1        sn     bias  vss
-    XPI   pmos  1      1     1        out    in    sp
-    XPR   pmos  0.3    0.2   1        out    rel   vdd
-    XPS   pmos  1      10    2        sp     ibp   vdd
-    XCG   pmos  4      4     1        vdd    bias  vdd
+    XPR   pmos  0.3    0.2   out    rel   vdd
+    XPI   pmos  1      4     out    in    vdd
+    XNI   nmos  2      1     out    in    x
+    XNS   nmos  4      8     x      ibn   vss
+    XNT   nmos  2      16    x      tilt  vss
 }
 
-# master diodes and the stage-0/1 copies
+# ties k to k+4 (rppd)
+set tie_size     {w 0.5 l 40}
+
+# masters: units are repeated instances, left to right in the order of the plan below
+#   name  kind  w      l     units  drain  gate  source
 set bias_devices {
-    MDN   nmos  4      4     2        ibn    ibn   vss
-    MD0   nmos  4      4     1        tp     tp    vss
-    MD1   nmos  4      4     1        tn     tn    vss
-    MDP   pmos  1      10    2        ibp    ibp   vdd
-    XC0   pmos  0.75   10    1        tp     ibp   vdd
-    XC1   pmos  0.75   10    1        tn     ibp   vdd
+    XMDN  nmos  4      8     4      ibn    ibn   vss
+    XMD0  nmos  2      16    4      tp     tp    vss
+    XMD1  nmos  2      16    4      tn     tn    vss
+    XMDP  pmos  1      10    2      ibp    ibp   vdd
+    XC0   pmos  1      40    1      tp     ibp   vdd
+    XC1   pmos  1      40    1      tn     ibp   vdd
+    XCG0  pmos  4      4     1      vdd    tp    vdd
+    XCG1  pmos  4      4     1      vdd    tn    vdd
+    XCGN  pmos  4      4     6      vdd    ibn   vdd
 }
+
+# unit order of the diodes (NMOS band) and of the gate capacitors (PMOS band): tp and tn in
+# common centroid, ibn units outside them
+set diode_plan   {XMDN XMDN XMD0 XMD1 XMD1 XMD0 XMD0 XMD1 XMD1 XMD0 XMDN XMDN}
+set cap_plan     {XCGN XCGN XCGN XCG0 XCG1 XCGN XCGN XCGN}
 
 # the latch's input stage, copied as the dummy load of the six other nodes
 set pair_devices {
-    XD    nmos  0.5    0.3   1        vdd    in    tail
-    XDT   nmos  1      0.13  2        tail   vss   vss
+    XD    nmos  0.5    0.3   vdd    in    tail
+    XDT   nmos  1      0.13  tail   vss   vss
 }
 
 # ---- floor plan (um) ---------------------------------------------------------------------------
-# One column a stage, PMOS below the node channel and NMOS above it; the band above the NMOS holds
-# the dummy input pairs and leaves a notch for the latch, whose inputs are at its bottom edge.
+# One column a stage: NMOS above the node channel (XNI under XNS, XNT beside them, drains facing),
+# PMOS below it; the band above the NMOS holds the dummy input pairs and leaves a notch for the
+# latch, whose inputs are at its bottom edge. The ties lie along the row under the PMOS.
 
-set pitch        6.0
+set pitch        8.8
 set order        {5 6 7 0 1 2 3 4}
 set columns      [expr {[llength $order] + 2}]
-
-# column-relative slots of the M2 taps through the channel
-set slot_in      0.36
-set slot_out    -0.84
-set slot_link   [expr {($slot_in + $slot_out) / 2.0}]
-set slot_pair    1.55
-set tie_reach    2.54
 
 # channel (Metal3), from the bottom: the even nodes' tracks and the odd nodes' between vss shields
 set channel      {shield 0 2 4 6 shield 1 3 5 7 shield}
@@ -61,19 +63,30 @@ set line_width   0.2
 set track_gap    0.3
 set shield_gap   0.6
 
-# input pairs: column and {left node, right node}; the latch takes its column. Stages 0 and 1
-# (columns 4 and 5) host none, so that nothing near their starvers' gates differs.
+# input pairs: column and {left node, right node}; the latch takes its column. Two pairs sit in
+# columns of even stages and two in columns of odd ones.
 set pairs        {1 {1 0} 2 {3 2} 3 {7 6} 7 {5 4}}
 set latch_column 7
 set latch_half   7.5
 set latch_rail   1.3
 set latch_row    1.8
+set slot_pair    1.55
 
 set rail_width   0.44
 set gap          0.4
+set drain_gap    0.6
 
-# bias lines, offset from the centre of XNS and of XCG
+# bias lines, offset from the centre of XNS (upper set) and of the gate capacitors (lower set)
 set bias_lines   {ibn 1.6 tp 0.8 ibn 0 tn -0.8 ibn -1.6}
+
+# tie corridor: tap columns from this far right of a stage column's centre, at this spacing
+set corridor     3.2
+set corridor_step 0.6
+set tie_pitch    1.2
+# strips from the top; the even ties (0-4, 2-6) outside the odd ones, so that both groups have the
+# same wire
+set tie_order    {0 1 3 2}
+set tie_first    1
 
 # ---- device helpers ----------------------------------------------------------------------------
 
@@ -90,14 +103,35 @@ proc place {inst kind w l x y orient side} {
     set ::side($inst) $side
     set contact [dict get {
         90,right topc 90,left botc 270,left topc 270,right botc 0,top topc 0,bottom botc
+        h,top topc h,bottom botc
     } $orient,$side]
     draw::device $inst [model $kind] $x $y $orient w $w l $l {*}[dict merge $plain [list $contact 1]]
 }
 
+proc has {table name} {
+    foreach row [rows $table] {
+        if {[lindex $row 0] eq $name} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc rows {table} {
+    set width [expr {[string match "*XMDN*" $table] ? 8 : 7}]
+    set result {}
+    for {set i 0} {$i < [llength $table]} {incr i $width} {
+        lappend result [lrange $table $i [expr {$i + $width - 1}]]
+    }
+    return $result
+}
+
 proc size {table name field} {
-    foreach {n kind w l fingers drain gate source} $table {
-        if {$n eq $name} {
-            return [set $field]
+    set fields [expr {[string match "*XMDN*" $table] ? {name kind w l units drain gate source}
+                                                     : {name kind w l drain gate source}}]
+    foreach row [rows $table] {
+        if {[lindex $row 0] eq $name} {
+            return [lindex $row [lsearch $fields $field]]
         }
     }
     error "no device $name"
@@ -131,19 +165,27 @@ proc gate {inst} {
 }
 
 # ---- levels (y, um) ----------------------------------------------------------------------------
-# The channel's bottom edge is y = 0. Every level follows from the device table.
+# The channel's bottom edge is y = 0. Every level follows from the device tables.
 
 proc levels {} {
-    global stage_devices gap level
+    global stage_devices bias_devices gap rail_width level tie_pitch tie_order
     set t $stage_devices
     channel_lines
 
-    # NMOS, from the channel up
-    set level(tie) [expr {$level(channel) + 0.6 + 0.52}]
-    set level(ni) [expr {$level(tie) + 0.33 + $gap + [reach [size $t XNI l]]}]
-    set level(nr) [expr {$level(ni) + [reach [size $t XNI l]] + $gap + [reach [size $t XNR l]]}]
-    set level(ns) [expr {$level(nr) + [reach [size $t XNR l]] + $gap + [reach [size $t XNS l]]}]
-    set level(floor) [expr {$level(ns) + [reach [size $t XNS l]] + 0.12}]
+    # NMOS, from the channel up: a substrate tie row, XNI, XNS; XNT's drain level with XNS's
+    set level(sub) [expr {$level(channel) + 0.6 + $rail_width / 2.0}]
+    set level(ni) [expr {$level(sub) + $rail_width / 2.0 + 0.5 + [reach [size $t XNI l]]}]
+    set level(ns) [expr {$level(ni) + [reach [size $t XNI l]] + $gap + [reach [size $t XNS l]]}]
+    set level(nt) [expr {$level(ns) - [size $t XNS l] / 2.0 + [size $t XNT l] / 2.0}]
+    set top [expr {$level(ns) + [reach [size $t XNS l]]}]
+    if {[has $t XNT]} {
+        set top [expr {max($top, $level(nt) + [reach [size $t XNT l]])}]
+    }
+    foreach name {XMDN XMD0 XMD1} {
+        set l [size $bias_devices $name l]
+        set top [expr {max($top, $level(ns) - [size $t XNS l] / 2.0 + $l + 0.34 + 0.12)}]
+    }
+    set level(floor) [expr {$top + 0.12}]
     set level(vss) [expr {$level(floor) + $::latch_row - $::latch_rail}]
     set level(row) [expr {$level(floor) + $::latch_row}]
     set level(band_vdd) [expr {$level(row) + 0.9}]
@@ -153,24 +195,24 @@ proc levels {} {
     set level(pi) [expr {$level(drain) - [size $t XPI l] / 2.0 - 0.19}]
     set level(pr) [expr {$level(drain) - [size $t XPR l] / 2.0 - 0.19}]
     set low [expr {min($level(pi) - [reach [size $t XPI l]], $level(pr) - [reach [size $t XPR l]])}]
-    set level(ps) [expr {$low - $gap - 0.1 - [reach [size $t XPS l]]}]
-    set level(vdd) [expr {$level(ps) - [reach [size $t XPS l]] - 0.6}]
-    set level(cg) [expr {$level(vdd) - 0.6 - [reach [size $t XCG l]]}]
-    set level(well_top) [expr {$level(drain) + 0.15 + 0.31}]
-    set level(well_bottom) [expr {$level(cg) - [reach [size $t XCG l]] - 0.31}]
+    set l_cg [size $bias_devices XCGN l]
+    set level(cg) [expr {$level(drain) + 0.19 - [reach $l_cg]}]
+    set low [expr {min($low, $level(cg) - [reach $l_cg])}]
+    set level(vdd) [expr {$low - 0.6}]
+    set level(well_top) [expr {$level(drain) + 0.6}]
 
-    # bias lines across the starver gates (XNS) and the gate capacitors (XCG): tp and tn each
-    # between two ibn lines, the middle ibn line the one that the gates take
+    # bias lines: the upper set across the starver and tilt gates and the diodes, the lower set
+    # across the gate capacitors; tp and tn each between two ibn lines
     foreach {net offset} $::bias_lines {
-        if {$net ne "ibn" || $offset == 0} {
-            set level(top_$net) [expr {$level(ns) + $offset}]
-            set level(bottom_$net) [expr {$level(cg) + $offset}]
-        }
+        lappend level(upper_$net) [expr {$level(ns) + $offset}]
+        lappend level(lower_$net) [expr {$level(cg) + $offset}]
     }
-    set level(ibp) $level(ps)
+    set level(rel) $level(pr)
 
-    # rel for XNR and the ties, below XNI, clear of the bias lines
-    set level(reln) [expr {$level(tie) - [size $t XT w] / 2.0 - 0.22 - $::gate_shift}]
+    # the long PMOS below the vdd rail (master area), the ties below the well (stage columns)
+    set level(strips) [expr {$level(vdd) - $rail_width / 2.0 - 0.5}]
+    set level(well_bottom) [expr {$level(vdd) - $rail_width / 2.0 - 0.31}]
+    set level(tie0) [expr {$level(well_bottom) - 1.4}]
 }
 
 # y of each channel line, and the channel's height
@@ -198,150 +240,123 @@ proc track_y {node} {
 
 # ---- one stage ---------------------------------------------------------------------------------
 # Stage k in its column; k is "dummy" for the end columns, whose devices are tied to the rails.
+# Columns are alike but for the tilt gate's line and the node taps.
+
+proc stage_x {a} {
+    global stage_devices drain_gap gate_shift
+    set t $stage_devices
+    set w_ns [size $t XNS w]
+    set w_nt [expr {[has $t XNT] ? [size $t XNT w] : 0}]
+    set width [expr {0.55 + $w_ns + $drain_gap + $w_nt + 0.55}]
+    set x(ns) [expr {$a - $width / 2.0 + 0.55 + $w_ns / 2.0}]
+    set x(nt) [expr {$x(ns) + $w_ns / 2.0 + $drain_gap + $w_nt / 2.0}]
+    set x(ni) $x(ns)
+    set x(in) [expr {$x(ni) + [size $t XNI w] / 2.0 + 0.22 + $gate_shift}]
+    set x(out) [expr {$x(in) - 1.2}]
+    set x(pi) [expr {$x(in) - [size $t XPI w] / 2.0 - 0.22 - $gate_shift}]
+    set x(pr) [expr {$x(pi) - [size $t XPI w] / 2.0 - 0.54 - [size $t XPR w] / 2.0}]
+    set x(pair) [expr {$x(in) - 0.55}]
+    return [array get x]
+}
 
 proc stage {column k} {
-    global stage_devices pitch slot_in slot_out slot_link tie_reach level
+    global stage_devices pitch level
     set t $stage_devices
     set a [expr {$column * $pitch}]
     set tag [expr {$k eq "dummy" ? "d$column" : $k}]
+    array set x [stage_x $a]
 
-    # placement: the gates of XNI and XPI on the in slot, XNR's gate on the link slot
-    set w_ni [size $t XNI w]
-    set w_pi [size $t XPI w]
-    set w_pr [size $t XPR w]
-    set w_ps [size $t XPS w]
-    set reach_gate [expr {0.22 + $::gate_shift}]
-    set x_ni [expr {$a + $slot_in - $w_ni / 2.0 - $reach_gate}]
-    set x_nr [expr {$a + $slot_link - [size $t XNR w] / 2.0 - $reach_gate}]
-    set x_ns $a
-    set x_pi [expr {$a + $slot_in - $w_pi / 2.0 - $reach_gate}]
-    set x_pr [expr {$x_pi - $w_pi / 2.0 - 0.54 - $w_pr / 2.0}]
-    set x_ps [expr {$x_pr + 0.45 + $w_ps / 2.0}]
-    set x_cg $a
-    if {$a + [size $t XNS w] / 2.0 + 0.22 < $a + $::slot_pair + 0.6} {
-        error "stage: XNS's gate contact falls on the pair slot"
+    place XNI$tag nmos [size $t XNI w] [size $t XNI l] $x(ni) $level(ni) 270 right
+    place XNS$tag nmos [size $t XNS w] [size $t XNS l] $x(ns) $level(ns) 270 left
+    if {[has $t XNT]} {
+        place XNT$tag nmos [size $t XNT w] [size $t XNT l] $x(nt) $level(nt) 270 right
+    }
+    place XPI$tag pmos [size $t XPI w] [size $t XPI l] $x(pi) $level(pi) 90 right
+    if {[has $t XPR]} {
+        place XPR$tag pmos [size $t XPR w] [size $t XPR l] $x(pr) $level(pr) 90 left
     }
 
-    foreach name {XNI XNR XNS} x [list $x_ni $x_nr $x_ns] y [list $level(ni) $level(nr) $level(ns)] {
-        place $name$tag nmos [size $t $name w] [size $t $name l] $x $y 270 right
+    # pull-down: XNI's source up to XNS's drain, the drains joined, sources up to vss
+    draw::wire metal1 0.2 $x(ni) [draw::y XNI$tag S] $x(ni) [draw::y XNS$tag D]
+    draw::wire metal1 0.3 $x(ns) [draw::y XNS$tag S] $x(ns) $level(vss)
+    if {[has $t XNT]} {
+        set y [draw::y XNS$tag D]
+        draw::wire metal1 0.2 [draw::x XNS$tag D] $y [draw::x XNT$tag D] $y
+        draw::wire metal1 0.3 $x(nt) [draw::y XNT$tag S] $x(nt) $level(vss)
     }
-    place XPI$tag pmos $w_pi [size $t XPI l] $x_pi $level(pi) 90 right
-    place XPR$tag pmos $w_pr [size $t XPR l] $x_pr $level(pr) 90 left
-    set fingers {}
-    for {set i 0} {$i < [size $t XPS fingers]} {incr i} {
-        set side [expr {$i % 2 ? "left" : "right"}]
-        place XPS${tag}_$i pmos $w_ps [size $t XPS l] [expr {$x_ps + $i * ($w_ps + 0.44)}] $level(ps) 90 $side
-        lappend fingers XPS${tag}_$i
-    }
-    place XCG$tag pmos [size $t XCG w] [size $t XCG l] $x_cg $level(cg) 270 right
 
-    # pull-down stack: XNI, XNR, XNS and vss
-    set x [draw::x XNR$tag D]
-    draw::wire metal1 0.2 $x [draw::y XNI$tag S] $x [draw::y XNR$tag D]
-    draw::wire metal1 0.2 $x [draw::y XNR$tag S] $x [draw::y XNS$tag D]
-    draw::wire metal1 0.3 $x_ns [draw::y XNS$tag S] $x_ns $level(vss)
-
-    # pull-up: XPR and XPI drains, XPI on the starvers, sources to vdd
-    draw::wire metal1 0.2 $x_pr $level(drain) $x_pi $level(drain)
-    # the fingers' drains are joined just under XPI's source, clear of both devices' gate contacts
-    set y_sp [expr {[draw::y XPI$tag S] - 0.22}]
-    draw::wire metal1 0.2 $x_pi [draw::y XPI$tag S] $x_pi $y_sp
-    draw::wire metal1 0.2 [draw::x [lindex $fingers 0] D] $y_sp [draw::x [lindex $fingers end] D] $y_sp
-    foreach finger $fingers {
-        draw::wire metal1 0.2 [draw::x $finger D] [draw::y $finger D] [draw::x $finger D] $y_sp
+    # pull-up: drains on one line, sources down to vdd
+    draw::wire metal1 0.3 $x(pi) [draw::y XPI$tag S] $x(pi) $level(vdd)
+    if {[has $t XPR]} {
+        draw::wire metal1 0.2 $x(pr) $level(drain) $x(pi) $level(drain)
+        draw::wire metal1 0.2 $x(pr) [draw::y XPR$tag S] $x(pr) $level(vdd)
     }
-    foreach finger $fingers {
-        draw::wire metal1 0.2 [draw::x $finger S] [draw::y $finger S] [draw::x $finger S] $level(vdd)
-    }
-    draw::wire metal1 0.2 $x_pr [draw::y XPR$tag S] $x_pr $level(vdd)
-
-    # gate capacitor: source up to vdd, drain round its left side
-    set x_left [expr {$x_cg - [size $t XCG w] / 2.0 - 0.35}]
-    draw::wire metal1 0.3 $x_cg [draw::y XCG$tag S] $x_cg $level(vdd)
-    draw::wire metal1 0.2 $x_cg [draw::y XCG$tag D] $x_left [draw::y XCG$tag D] $x_left $level(vdd)
 
     if {$k eq "dummy"} {
-        dummy_ties $tag $a $fingers
+        dummy_ties $tag $x(out)
         return
     }
 
-    # starver gates and their capacitor on the stage's bias line
-    set bias [expr {$k == 0 ? "tp" : $k == 1 ? "tn" : "ibn"}]
-    stack [lindex [gate XNS$tag] 0] $level(top_$bias)
-    stack [lindex [gate XCG$tag] 0] $level(bottom_$bias)
-    stack [draw::x [lindex $fingers 0] G] $level(ibp)
-    draw::via1 {*}[gate XNR$tag]
-    stack {*}[gate XPR$tag]
+    # gates on the bias lines and on rel
+    stack [lindex [gate XNS$tag] 0] [lindex $level(upper_ibn) 1]
+    if {[has $t XNT]} {
+        set tilt [expr {$k % 2 ? "tn" : "tp"}]
+        stack [lindex [gate XNT$tag] 0] $level(upper_$tilt)
+    }
+    if {[has $t XPR]} {
+        stack [lindex [gate XPR$tag] 0] $level(rel)
+    }
 
     # in: XPI's and XNI's gates
     set previous [expr {($k + 7) % 8}]
-    set x [expr {$a + $slot_in}]
     draw::via1 {*}[gate XPI$tag]
     draw::via1 {*}[gate XNI$tag]
-    draw::wire metal2 0.2 $x [draw::y XPI$tag G] $x [draw::y XNI$tag G]
-    draw::via2 $x [track_y $previous]
+    draw::wire metal2 0.2 $x(in) [draw::y XPI$tag G] $x(in) [draw::y XNI$tag G]
+    draw::via2 $x(in) [track_y $previous]
 
-    # out: XPR's and XPI's drains, XNI's drain
-    set x [expr {$a + $slot_out}]
-    draw::via1 $x $level(drain)
-    draw::via1 $x [draw::y XNI$tag D]
-    draw::wire metal2 0.2 $x $level(drain) $x [draw::y XNI$tag D]
-    draw::via2 $x [track_y $k]
-
-    # tie k <-> k+4 below XNI; its gate and XNR's on the rel line there, through Metal2 drawn in
-    # every stage, so that every out and in tap has the same neighbours
-    set x_t [expr {$a + $slot_link}]
-    draw::via2 $x_t $level(reln) 0.26 0.56
-    draw::wire metal2 0.2 $x_t $level(reln) $x_t [lindex [gate XNR$tag] 1]
-    if {$k < 4} {
-        place XT$tag nmos [size $t XT w] [size $t XT l] $x_t $level(tie) 0 bottom
-        foreach pin {D S} reach [list -$tie_reach $tie_reach] node [list $k [expr {$k + 4}]] {
-            set x [expr {$x_t + $reach}]
-            draw::wire metal1 0.2 [draw::x XT$tag $pin] $level(tie) $x $level(tie)
-            draw::via1 $x $level(tie)
-            draw::wire metal2 0.2 $x $level(tie) $x 0
-            draw::via2 $x [track_y $node]
-        }
-        draw::via1 {*}[gate XT$tag]
-    }
+    # out: the PMOS drains' line, XNI's drain
+    draw::wire metal1 0.2 $x(out) $level(drain) $x(pi) $level(drain)
+    draw::via1 $x(out) $level(drain)
+    draw::via1 $x(out) [draw::y XNI$tag D]
+    draw::wire metal2 0.2 $x(out) $level(drain) $x(out) [draw::y XNI$tag D]
+    draw::via2 $x(out) [track_y $k]
 }
 
-# Every device of an end column on its rail, NMOS to vss and PMOS to vdd: a via on each net that
-# the stage wiring leaves apart, joined through Metal2 to a bus down the column.
-proc dummy_ties {tag a fingers} {
-    global level slot_out
-    set out [list [expr {$a + $slot_out}] $level(drain)]
-    set finger [lindex $fingers 0]
-    foreach {rail bus groups} [list \
-        vss [expr {$a + 1.55}] [list [list [draw::at XNI$tag D] [draw::at XNI$tag S] [gate XNI$tag]] \
-                                     [list [draw::at XNR$tag S] [gate XNR$tag]] \
-                                     [list [gate XNS$tag]]] \
-        vdd [expr {$a - 2.3}]  [list [list $out [draw::at XPI$tag S] [gate XPI$tag] [gate XPR$tag]] \
-                                     [list [list [draw::x $finger G] $level(ps)]] \
-                                     [list [gate XCG$tag]]]] {
-        set low Inf
-        set high -Inf
-        foreach pins $groups {
-            set x1 $bus
-            set x2 $bus
-            set y1 Inf
-            set y2 -Inf
-            foreach pin $pins {
-                lassign $pin x y
-                draw::via1 $x $y
-                set x1 [expr {min($x1, $x)}]
-                set x2 [expr {max($x2, $x)}]
-                set y1 [expr {min($y1, $y)}]
-                set y2 [expr {max($y2, $y)}]
-            }
-            draw::rect metal2 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-            set low [expr {min($low, $y1)}]
-            set high [expr {max($high, $y2)}]
+# Every device of an end column on its rail, NMOS to vss and PMOS to vdd. The sources are on the
+# rails already; a via on each gate and on the drains that the stage wiring leaves apart, the vias
+# of a device joined on Metal2 and run to its rail.
+proc dummy_ties {tag x_out} {
+    global level stage_devices
+    foreach row [rows $stage_devices] {
+        lassign $row name kind
+        set inst $name$tag
+        set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+        set pins [list [gate $inst]]
+        if {$name in {XNI XNS}} {
+            lappend pins [draw::at $inst D]
         }
+        if {$name eq "XPI"} {
+            lappend pins [list $x_out $level(drain)]
+        }
+        set x1 Inf
+        set x2 -Inf
+        set y1 Inf
+        set y2 -Inf
+        foreach pin $pins {
+            lassign $pin x y
+            draw::via1 $x $y
+            set x1 [expr {min($x1, $x)}]
+            set x2 [expr {max($x2, $x)}]
+            set y1 [expr {min($y1, $y)}]
+            set y2 [expr {max($y2, $y)}]
+        }
+        set bus [lindex $pins 0 0]
         set y_rail $level($rail)
+        draw::rect metal2 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
         draw::via1 $bus $y_rail
-        draw::wire metal2 0.3 $bus [expr {min($low, $y_rail)}] $bus [expr {max($high, $y_rail)}]
+        draw::wire metal2 0.3 $bus $y_rail $bus [lindex $pins 0 1]
     }
+    draw::wire metal1 0.2 $x_out $level(drain) [draw::x XPI$tag D] $level(drain)
 }
 
 # ---- channel -----------------------------------------------------------------------------------
@@ -351,7 +366,7 @@ proc dummy_ties {tag a fingers} {
 # fall after release and in the growing pi mode, and the two groups are mirror images.
 
 proc channel {x1 x2 xs1 xs2} {
-    global line_width line_y level
+    global line_width line_y level rail_width
     foreach name [array names line_y] {
         if {[string match shield* $name]} {
             draw::wire metal3 $line_width $xs1 $line_y($name) $xs2 $line_y($name)
@@ -360,14 +375,108 @@ proc channel {x1 x2 xs1 xs2} {
         }
     }
 
-    # shields to vss at both ends
+    # shields and the substrate tie row above the channel to vss at both ends
     foreach x [list [expr {$xs1 + 0.2}] [expr {$xs2 - 0.2}]] {
         foreach name [array names line_y shield*] {
             draw::via2 $x $line_y($name)
         }
         draw::wire metal2 0.2 $x $line_y(shield1) $x $level(vss)
         draw::via1 $x $level(vss)
+        draw::via1 $x $level(sub)
     }
+}
+
+# ---- ties --------------------------------------------------------------------------------------
+# Four rppd strips along the row under the PMOS, alike and with the same ends. Each end leaves
+# through a Metal1 step outward, a deeper strip's further out, so that no tap crosses another
+# strip; every tap runs up to the channel's top edge.
+
+proc ties {} {
+    global tie_size tie_order tie_first pitch corridor corridor_step tie_pitch level
+    set strips [llength $tie_order]
+    set x_left [expr {$tie_first * $pitch + $corridor + $strips * $corridor_step}]
+    for {set i 0} {$i < $strips} {incr i} {
+        set tie [lindex $tie_order $i]
+        set inst XT$tie
+        set y [expr {$level(tie0) - $i * $tie_pitch}]
+        tie_strip $inst $x_left $y
+        if {$i == 0} {
+            set reach [expr {[draw::x $inst R2] - [draw::x $inst R1]}]
+            set x_right_tap [expr {($tie_first + 5) * $pitch + $corridor}]
+            set spare [expr {$x_right_tap - ($x_left + $reach) - 0.45}]
+            if {$spare < 0} {
+                error "ties: the strip's right end overruns its corridor by [expr {-$spare}] um"
+            }
+        }
+        set step [expr {($i + 1) * $corridor_step}]
+        foreach pin {R1 R2} node [list $tie [expr {$tie + 4}]] side {-1 1} {
+            lassign [draw::at $inst $pin] xh yh
+            if {$side < 0} {
+                set x [expr {$xh - $step}]
+            } else {
+                set x [expr {$x_right_tap + $step - $corridor_step}]
+            }
+            draw::wire metal1 0.2 $xh $yh $x $yh
+            draw::via1 $x $yh
+            draw::wire metal2 0.2 $x $yh $x $level(channel)
+            draw::via2 $x [track_y $node]
+        }
+    }
+}
+
+# An rppd strip with its body along x, R1 at the left end.
+proc tie_strip {inst x_left y} {
+    global tie_size
+    select clear
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd draw_new w [dict get $tie_size w] l [dict get $tie_size l] guard 0 bar 0 vias 0
+    set def [instance list celldef draw_new]
+    select cell draw_new
+    delete
+    set found [draw::cell_terminals_rppd $def]
+    # turned by 270: the cell's R2 (bottom) goes right... the turn is chosen so that R1 lies left
+    lassign [dict get $found R1] x1 y1
+    lassign [dict get $found R2] x2 y2
+    set orient [expr {$y1 < $y2 ? 90 : 270}]
+    lassign [draw::turn $orient $x1 $y1] tx ty
+    set ox [expr {$x_left - $tx}]
+    set oy [expr {$y - $ty}]
+    select clear
+    box values 0 0 0 0
+    getcell $def $orient child 0 0 parent $ox $oy
+    identify $inst
+    select clear
+    dict for {name xy} $found {
+        lassign [draw::turn $orient {*}$xy] px py
+        set ::draw::pin($inst,$name) [list [format %.3f [expr {$ox + $px}]] [format %.3f [expr {$oy + $py}]]]
+    }
+}
+
+proc draw::cell_terminals_rppd {def} {
+    set found {}
+    select top cell
+    edit
+    box values 0 0 0 0
+    getcell $def child 0 0 parent 0 0
+    identify draw_probe
+    foreach name {R1 R2} {
+        select top cell
+        edit
+        select cell draw_probe
+        edit
+        box values 9999 9999 9999 9999
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        if {$x1 == 9999 && $y1 == 9999} {
+            error "draw::cell_terminals_rppd: no $name in $def"
+        }
+        lappend found $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    select top cell
+    edit
+    select cell draw_probe
+    delete
+    return $found
 }
 
 # ---- input pairs -------------------------------------------------------------------------------
@@ -375,9 +484,15 @@ proc channel {x1 x2 xs1 xs2} {
 # Where the latch sits they end there as qa and qb; elsewhere a copy of the latch's input stage
 # (same devices, gate drops and tail, drains on vdd, tail gate on vss) loads them.
 
+proc pair_centre {column} {
+    global pitch
+    array set x [stage_x [expr {$column * $pitch}]]
+    expr {$x(pair) + $::slot_pair}
+}
+
 proc pair {column left right} {
-    global pitch slot_pair level pair_devices latch_column plain
-    set a [expr {$column * $pitch}]
+    global slot_pair level pair_devices latch_column plain
+    set a [pair_centre $column]
     foreach node [list $left $right] x [list [expr {$a - $slot_pair}] [expr {$a + $slot_pair}]] {
         draw::wire metal2 0.2 $x 0 $x $level(floor)
         draw::via2 $x [track_y $node]
@@ -391,7 +506,7 @@ proc pair {column left right} {
     set row $level(row)
     set w [size $pair_devices XD w]
     set l [size $pair_devices XD l]
-    set nf [size $pair_devices XDT fingers]
+    set nf 2
     set tail XDT$column
     draw::device $tail sg13_lv_nmos $a $row 0 w [expr {double([size $pair_devices XDT w]) / $nf}] \
         l [size $pair_devices XDT l] {*}[dict merge $plain [list nf $nf]]
@@ -425,53 +540,100 @@ proc pair {column left right} {
     draw::square metal1 $a $y 0.3
 }
 
-# ---- bias devices ------------------------------------------------------------------------------
-# Right of the row, one column each: the NMOS master diodes at the starvers' level, MD0 and MD1 side
-# by side between the two halves of MDN; below them, at the PMOS starvers' level, the copies XC0
-# and XC1 between the two halves of MDP. Each master diode has its starver's width: a diode split
-# into narrower halves mirrors another current in weak inversion.
+# ---- masters -----------------------------------------------------------------------------------
+# Right of the row: the diodes in the NMOS band, drains down and level with the starvers' drains;
+# the gate capacitors in the PMOS band; the long PMOS (XMDP, XC0, XC1) below the vdd rail, XC0 and
+# XC1 side by side with their gates joined between them and one XMDP unit outside each.
 
-proc bias {x0} {
-    global bias_devices level
+proc masters {x0} {
+    global bias_devices level diode_plan cap_plan stage_devices
     set t $bias_devices
+    set y_drain [expr {$level(ns) - [size $stage_devices XNS l] / 2.0}]
 
-    #   NMOS  w                 net  PMOS  w                 net
-    set columns [list \
-        MDNa  [size $t MDN w]   ibn  MDPa  [size $t MDP w]   ibp \
-        MD0   [size $t MD0 w]   tp   XC0   [size $t XC0 w]   tp  \
-        MD1   [size $t MD1 w]   tn   XC1   [size $t XC1 w]   tn  \
-        MDNb  [size $t MDN w]   ibn  MDPb  [size $t MDP w]   ibp]
-
+    # diodes: drain to its gate contact, source up to vss, gate on its line
     set x $x0
     set previous 0
-    foreach {nmos w net pmos w_pmos net_pmos} $columns {
-        set x [expr {$x + ($previous > 0 ? $previous / 2.0 + 1.0 + $w / 2.0 : $w / 2.0 + 0.2)}]
+    set i 0
+    foreach name $diode_plan {
+        set w [size $t $name w]
+        set l [size $t $name l]
+        set x [expr {$x + ($previous > 0 ? $previous / 2.0 + 0.55 + 0.6 + $w / 2.0 : $w / 2.0)}]
         set previous $w
-
-        # master diode: drain to its gate contact, source up to vss
-        place $nmos nmos $w [size $t MDN l] $x $level(ns) 270 right
-        lassign [draw::at $nmos D] xd yd
-        set xg [lindex [gate $nmos] 0]
+        set inst ${name}_[incr count($name)]
+        set net [size $t $name drain]
+        place $inst nmos $w $l $x [expr {$y_drain + $l / 2.0}] 270 right
+        lassign [draw::at $inst D] xd yd
+        set xg [lindex [gate $inst] 0]
         draw::rect metal1 [expr {$x + $w / 2.0 - 0.4}] [expr {$yd - 0.13}] [expr {$xg + 0.08}] [expr {$yd + 0.6}]
-        draw::wire metal1 0.3 $x [draw::y $nmos S] $x $level(vss)
-        stack $xg $level(top_$net)
+        draw::wire metal1 0.3 $x [draw::y $inst S] $x $level(vss)
+        set y [lindex $level(upper_$net) [expr {$net eq "ibn" ? 1 : 0}]]
+        stack $xg $y
+    }
+    set x_diodes [expr {$x + $previous / 2.0 + 0.55}]
 
-        # PMOS below it: source down to vdd, gate on ibp; the diode's drain to its gate contact,
-        # a copy's drain up to its line beside the diodes' gate contacts
-        place $pmos pmos $w_pmos [size $t MDP l] $x $level(ps) 90 right
-        lassign [draw::at $pmos D] xd yd
-        set xg [lindex [gate $pmos] 0]
-        draw::wire metal1 0.2 $x [draw::y $pmos S] $x $level(vdd)
-        stack $xg $level(ibp)
-        if {$net_pmos eq "ibp"} {
-            draw::rect metal1 [expr {$x + $w_pmos / 2.0 - 0.35}] [expr {$yd - 0.9}] [expr {$xg + 0.08}] [expr {$yd + 0.13}]
+    # gate capacitors: source and drain to vdd, gate on its lower line
+    set x $x0
+    set previous 0
+    foreach name $cap_plan {
+        set w [size $t $name w]
+        set l [size $t $name l]
+        set x [expr {$x + ($previous > 0 ? $previous / 2.0 + 0.55 + 0.6 + $w / 2.0 : $w / 2.0)}]
+        set previous $w
+        set inst ${name}_[incr count($name)]
+        set net [size $t $name gate]
+        place $inst pmos $w $l $x $level(cg) 90 right
+        set x_left [expr {$x - $w / 2.0 - 0.3}]
+        draw::wire metal1 0.3 $x [draw::y $inst S] $x $level(vdd)
+        draw::wire metal1 0.2 $x [draw::y $inst D] $x_left [draw::y $inst D] $x_left $level(vdd)
+        set y [lindex $level(lower_$net) [expr {$net eq "ibn" ? 1 : 0}]]
+        stack [lindex [gate $inst] 0] $y
+    }
+    set x_caps [expr {$x + $previous / 2.0 + 0.55}]
+    set x_end [expr {max($x_diodes, $x_caps)}]
+
+    # long PMOS: strips from the top XMDP, XC0, XC1, XMDP, channels along x, sources at the left
+    # (orient h), every strip starting at one x; the gates face the XC0/XC1 boundary
+    set l_c [size $t XC0 l]
+    set x_start [expr {$x_end - 0.8 - $l_c - 0.68}]
+    set ibp_x [expr {$x_start + 1.0}]
+    set y $level(strips)
+    set ys {}
+    foreach {inst name side} {XMDP_1 XMDP bottom XC0 XC0 bottom XC1 XC1 top XMDP_2 XMDP top} {
+        set w [size $t $name w]
+        set l [size $t $name l]
+        set y_centre [expr {$y - ($side eq "top" ? 0.6 : 0) - $w / 2.0}]
+        place $inst pmos $w $l [expr {$x_start + $l / 2.0 + 0.34}] $y_centre h $side
+        set y [expr {$y - $w - 0.6 - 0.5}]
+        lappend ys [draw::y $inst S]
+        lassign [gate $inst] xg yg
+        set y_gate($inst) $yg
+        draw::via1 $ibp_x $yg
+        lassign [draw::at $inst D] xd yd
+        if {$name eq "XMDP"} {
+            # diode: drain to the gate strip's end
+            draw::rect metal1 [expr {$xd - 0.1}] $yd [expr {$xd - 0.6}] $yg
         } else {
-            draw::via1 $xd $yd
-            draw::wire metal2 0.2 $xd $yd $xd $level(top_$net_pmos)
-            draw::via2 $xd $level(top_$net_pmos)
+            set net [size $t $name drain]
+            set x_tap [expr {$x_end + ($net eq "tp" ? 0.3 : 0.9)}]
+            draw::wire metal1 0.2 $xd $yd $x_tap $yd
+            draw::via1 $x_tap $yd
+            draw::wire metal2 0.2 $x_tap $yd $x_tap [lindex $level(lower_$net) 0]
+            draw::via2 $x_tap [lindex $level(lower_$net) 0]
         }
     }
-    return [expr {$x + $previous / 2.0 + 0.8}]
+    # the XC gates joined between the strips; every ibp gate on one Metal2 line
+    draw::wire metal1 0.3 $ibp_x [expr {$y_gate(XC0) - 0.1}] $ibp_x [expr {$y_gate(XC1) + 0.1}]
+    draw::wire metal2 0.2 $ibp_x $y_gate(XMDP_1) $ibp_x $y_gate(XMDP_2)
+    draw::port ibp metal2 $ibp_x $y_gate(XMDP_2)
+
+    # sources: one Metal1 bar left of the strips, up to the vdd rail
+    set x_source [expr {$x_start - 0.5}]
+    foreach inst {XMDP_1 XC0 XC1 XMDP_2} {
+        draw::wire metal1 0.2 [draw::x $inst S] [draw::y $inst S] $x_source [draw::y $inst S]
+    }
+    draw::wire metal1 0.3 $x_source [tcl::mathfunc::min {*}$ys] $x_source $level(vdd)
+    set level(strips_bottom) [expr {$y - 0.3}]
+    return [list $x0 $x_end]
 }
 
 # ---- drawing -----------------------------------------------------------------------------------
@@ -497,63 +659,59 @@ proc build {} {
     foreach {column nodes} $pairs {
         pair $column {*}$nodes
     }
+    ties
 
-    set x_bias [expr {$right + 2.2}]
-    set x_end [bias $x_bias]
+    lassign [masters [expr {$right + 1.6}]] x_masters x_end
 
-    # bias lines: starver gates, gate capacitors (joined at the right end), ibp, rel
+    # bias lines: the upper set from the first stage to the spines, the lower set over the gate
+    # capacitors; a spine a net joins them; tp and tn end together at the edge
     set x_first [expr {$pitch / 2.0}]
-    set x_last [expr {($columns - 1.5) * $pitch}]
+    set x_spine [dict create tp [expr {$x_end + 1.5}] tn [expr {$x_end + 2.1}] ibn [expr {$x_end + 2.7}]]
+    set x_edge [expr {$x_end + 3.4}]
     foreach {net offset} $bias_lines {
-        set spine [expr {$x_end + [dict get {ibn 0.5 tp 1.1 tn 1.7} $net]}]
-        foreach row {ns cg} {
-            set y [expr {$level($row) + $offset}]
-            draw::wire metal3 0.2 $x_first $y $spine $y
-            draw::via2 $spine $y
-        }
+        set spine [dict get $x_spine $net]
+        set y_upper [expr {$level(ns) + $offset}]
+        set y_lower [expr {$level(cg) + $offset}]
+        set end [expr {$net eq "ibn" ? $spine : $x_edge - 0.1}]
+        draw::wire metal3 0.2 $x_first $y_upper $end $y_upper
+        draw::wire metal3 0.2 [expr {$x_masters - 0.5}] $y_lower $spine $y_lower
+        draw::via2 $spine $y_upper
+        draw::via2 $spine $y_lower
     }
     foreach net {ibn tp tn} {
-        set spine [expr {$x_end + [dict get {ibn 0.5 tp 1.1 tn 1.7} $net]}]
-        set ys {}
-        foreach {name offset} $bias_lines {
-            if {$name eq $net} {
-                lappend ys [expr {$level(ns) + $offset}] [expr {$level(cg) + $offset}]
-            }
-        }
+        set spine [dict get $x_spine $net]
+        set ys [concat $level(upper_$net) $level(lower_$net)]
         draw::wire metal2 0.2 $spine [tcl::mathfunc::min {*}$ys] $spine [tcl::mathfunc::max {*}$ys]
-        draw::wire metal3 0.2 $spine $level(top_$net) [expr {$x_end + 2.2}] $level(top_$net)
-        draw::port $net metal3 [expr {$x_end + 2.1}] $level(top_$net)
     }
-    set x_edge [expr {$x_end + 2.3}]
-    draw::wire metal3 0.2 $x_first $level(ibp) [expr {$x_edge - 0.1}] $level(ibp)
-    draw::port ibp metal3 [expr {$x_edge - 0.2}] $level(ibp)
+    draw::port tp metal3 [expr {$x_edge - 0.2}] [lindex $level(upper_tp) 0]
+    draw::port tn metal3 [expr {$x_edge - 0.2}] [lindex $level(upper_tn) 0]
+    draw::port ibn metal2 [dict get $x_spine ibn] [lindex $level(upper_ibn) 1]
 
+    # rel along the reset pull-ups' gates
     set x_rel [expr {$left - 1.4}]
-    foreach name {reln pr} {
-        draw::wire metal3 0.2 $x_rel $level($name) $x_last $level($name)
-        draw::via2 $x_rel $level($name)
-    }
-    draw::wire metal2 0.2 $x_rel $level(pr) $x_rel $level(reln)
-    draw::port rel metal3 [expr {$x_rel - 0.1}] $level(reln)
+    draw::wire metal3 0.2 $x_rel $level(rel) [expr {($columns - 1.5) * $pitch + 1.0}] $level(rel)
+    draw::port rel metal3 [expr {$x_rel + 0.1}] $level(rel)
 
-    # rails: vss at the top, whose substrate ties stop where the latch's own tie row goes; vdd with
-    # well ties between the starvers and their gate capacitors
+    # rails: vss at the top, whose substrate ties stop where the latch's own tie row goes, and a
+    # tie row above the channel; vdd with well ties under the PMOS
     set x_start [expr {$left - 2.4}]
-    set latch_x [expr {$latch_column * $pitch}]
+    set latch_x [pair_centre $latch_column]
     set notch1 [expr {$latch_x - $latch_half - 0.3}]
     set notch2 [expr {$latch_x + $latch_half + 0.3}]
     draw::tie_row substrate $x_start $notch1 $level(vss) $rail_width
     draw::tie_row substrate $notch2 $x_edge $level(vss) $rail_width
     draw::wire metal1 $rail_width $notch1 $level(vss) $notch2 $level(vss)
+    draw::tie_row substrate [expr {$left - 1.2}] [expr {$right + 1.2}] $level(sub) $rail_width
     draw::tie_row well [expr {$x_start + 0.3}] [expr {$x_edge - 0.3}] $level(vdd) $rail_width
     draw::rect nwell $x_start $level(well_bottom) $x_edge $level(well_top)
+    draw::rect nwell [expr {$x_masters - 1.0}] $level(strips_bottom) $x_edge $level(well_bottom)
 
     # the band's vdd line over the input pairs on each side of the notch, fed from the vdd rail at
     # that end of the row
-    foreach side {left right} strap [list [expr {$left - 2.0}] [expr {$right + 1.2}]] {
+    foreach side {left right} strap [list [expr {$left - 2.0}] [expr {$right + 0.9}]] {
         set reach {}
         foreach {column nodes} $pairs {
-            set x [expr {$column * $pitch}]
+            set x [pair_centre $column]
             if {$column != $latch_column && ($x < $latch_x) == ($side eq "left")} {
                 lappend reach [expr {$x + ($side eq "left" ? 2.2 : -2.2)}]
             }

@@ -27,12 +27,12 @@ proc map {netlist args} {
 test devices-1 {renumbered and exchanged devices found by nets and size} -body {
     lassign [map $extracted xns0 XNS1 xni0 xni1 xpi0 xpi1] code message text
     list $code [lrange [split [string trim $text] \n] 2 end]
-} -result {0 {{set dev_xns0 = x6} {set dev_xns1 = x1} {set dev_xni0 = x3} {set dev_xni1 = x4} {set dev_xpi0 = x2} {set dev_xpi1 = x5}}}
+} -result {0 {{set dev_xns0 = x6} {set dev_xns1 = x1} {set dev_xni0 = x3} {set dev_xni1 = x4} {set dev_xpi0 = x2} {set dev_xpi1 = x5} {set devunits = ( x6 x1 x3 x4 x2 x5 )} {set devowner = ( 1 2 3 4 5 6 )}}}
 
 test devices-2 {the schematic maps to its own names} -body {
     lassign [map $schematic xns1 xpi0] code message text
     list $code [lrange [split [string trim $text] \n] 2 end]
-} -result {0 {{set dev_xns1 = xns1} {set dev_xpi0 = xpi0}}}
+} -result {0 {{set dev_xns1 = xns1} {set dev_xpi0 = xpi0} {set devunits = ( xns1 xpi0 )} {set devowner = ( 1 2 )}}}
 
 test devices-3 {a script for ngspice: first line marks it} -body {
     lassign [map $extracted xns0] code message text
@@ -71,7 +71,56 @@ test devices-9 {a device of another size is not the schematic's} -body {
     close $channel
     set resized [makeFile $text resized.spice]
     lassign [map $resized xns0] code message text
-    list $code [string match "*0 devices match xns0*" $message] $text
+    list $code [string match "*0 devices of m 0 in all match xns0*" $message] $text
+} -result {1 1 {}}
+
+# a master of m=3 and a capacitor of m=2, each drawn as units
+proc map_units {netlist args} {
+    set schematic $::schematic
+    set ::schematic [file join $::cases devices_units_schematic.spice]
+    set result [map $netlist {*}$args]
+    set ::schematic $schematic
+    return $result
+}
+
+test devices-10 {an m=N device maps to its N extracted units, in netlist order} -body {
+    lassign [map_units [file join $cases devices_units_extracted.spice] xcg xmd xns] code message text
+    list $code [lrange [split [string trim $text] \n] 2 end]
+} -result {0 {{set dev_xcg = ( x1 x4 )} {set dev_xmd = ( x0 x3 x5 )} {set dev_xns = x2} {set devunits = ( x1 x4 x0 x3 x5 x2 )} {set devowner = ( 1 1 2 2 2 3 )}}}
+
+test devices-11 {the schematic's m=N device is one instance} -body {
+    lassign [map_units [file join $cases devices_units_schematic.spice] xmd xcg] code message text
+    list $code [lrange [split [string trim $text] \n] 2 end]
+} -result {0 {{set dev_xmd = xmd} {set dev_xcg = xcg} {set devunits = ( xmd xcg )} {set devowner = ( 1 2 )}}}
+
+test devices-12 {a unit missing from the extraction fails} -body {
+    set channel [open [file join $cases devices_units_extracted.spice] r]
+    set text [string map {"X3 bias bias vss vss sg13_lv_nmos w=2u l=16u\n" ""} [read $channel]]
+    close $channel
+    set short [makeFile $text short.spice]
+    lassign [map_units $short xmd] code message text
+    list $code [string match "*2 devices of m 2 in all match xmd of m=3*" $message] $text
+} -result {1 1 {}}
+
+test devices-13 {a unit too many fails} -body {
+    set channel [open [file join $cases devices_units_extracted.spice] r]
+    set text [string map {"X5 " "X6 bias bias vss vss sg13_lv_nmos w=2u l=16u\nX5 "} [read $channel]]
+    close $channel
+    set long [makeFile $text long.spice]
+    lassign [map_units $long xmd] code message text
+    list $code [string match "*4 devices of m 4 in all match xmd of m=3*" $message] $text
+} -result {1 1 {}}
+
+test devices-14 {an m=N device as one instance of m=N in the netlist} -body {
+    set merged [makeFile ".subckt cell vdd vss a bias\nX9 vss bias bias vss sg13_lv_nmos w=2u l=16u m=3\n.ends cell\n" merged.spice]
+    lassign [map_units $merged xmd] code message text
+    list $code [lindex [split [string trim $text] \n] 2]
+} -result {0 {set dev_xmd = x9}}
+
+test devices-15 {an m that is no whole number fails} -body {
+    set bad [makeFile ".subckt cell vdd vss a bias\nX9 vss bias bias vss sg13_lv_nmos w=2u l=16u m=1.5\n.ends cell\n" bad.spice]
+    lassign [map_units $bad xmd] code message text
+    list $code [string match "*no whole m*" $message] $text
 } -result {1 1 {}}
 
 cleanupTests
