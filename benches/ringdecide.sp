@@ -2,7 +2,8 @@
 *
 * Simulates the ring alone (extracted from its layout in signoff/ring.toml), qa and qb loaded by the
 * latch's schematic standing as in a release (clkb low). Bench current sources feed the ports as the
-* bias block and the DAC at mid-code do, scaled by the corner's ibias; I_x into tp is the tilt.
+* bias block (the corner's ibias) and the DAC at mid-code (63.75 LSB into each of tp and tn, half of
+* its 255 units) do; I_x into tp is the tilt.
 * Prints t_decide_ns: bisection on I_x (benches/bisect_ix.ng) to within LSB/64 finds the balance;
 * with I_x at balance + 1 LSB and at balance - 1 LSB, the time from rel crossing vdd/2 to
 * |v(qa) - v(qb)| >= vdd/2 and staying there to the end of the 500 ns release; the larger of the
@@ -16,8 +17,8 @@ Vdd vdd 0 {vdd}
 * ---- bias as the bias block and the DAC at mid-code feed it ----
 Iibn vdd ibn {ibias}
 Iibp ibp 0 {ibias}
-Itp vdd tp {0.11*ibias}
-Itn vdd tn {0.11*ibias}
+Itp vdd tp {63.75*lsb}
+Itn vdd tn {63.75*lsb}
 Ix vdd tp 0
 
 * the corner's LSB, read by the control block as a voltage

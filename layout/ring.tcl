@@ -63,9 +63,10 @@ set line_width   0.2
 set track_gap    0.3
 set shield_gap   0.6
 
-# input pairs: column and {left node, right node}; the latch takes its column. Two pairs sit in
-# columns of even stages and two in columns of odd ones.
-set pairs        {1 {1 0} 2 {3 2} 3 {7 6} 7 {5 4}}
+# input pairs: column and {left node, right node}; the latch takes its column. A right tap runs
+# over its column's tilt unit and a left one over the starver, so that of each parity one node
+# crosses a tp unit, one a tn unit and two a starver.
+set pairs        {1 {0 1} 2 {3 2} 4 {6 7} 7 {5 4}}
 set latch_column 7
 set latch_half   7.5
 set latch_rail   1.3
@@ -664,9 +665,10 @@ proc build {} {
     lassign [masters [expr {$right + 1.6}]] x_masters x_end
 
     # bias lines: the upper set from the first stage to the spines, the lower set over the gate
-    # capacitors; a spine a net joins them; tp and tn end together at the edge
+    # capacitors; a spine a net joins them, the ibn spine between the others; tp and tn end
+    # together at the edge, so that each crosses the other's spine
     set x_first [expr {$pitch / 2.0}]
-    set x_spine [dict create tp [expr {$x_end + 1.5}] tn [expr {$x_end + 2.1}] ibn [expr {$x_end + 2.7}]]
+    set x_spine [dict create tp [expr {$x_end + 1.5}] ibn [expr {$x_end + 2.1}] tn [expr {$x_end + 2.7}]]
     set x_edge [expr {$x_end + 3.4}]
     foreach {net offset} $bias_lines {
         set spine [dict get $x_spine $net]
@@ -674,7 +676,7 @@ proc build {} {
         set y_lower [expr {$level(cg) + $offset}]
         set end [expr {$net eq "ibn" ? $spine : $x_edge - 0.1}]
         draw::wire metal3 0.2 $x_first $y_upper $end $y_upper
-        draw::wire metal3 0.2 [expr {$x_masters - 0.5}] $y_lower $spine $y_lower
+        draw::wire metal3 0.2 [expr {$x_masters - 0.5}] $y_lower $end $y_lower
         draw::via2 $spine $y_upper
         draw::via2 $spine $y_lower
     }
