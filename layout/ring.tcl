@@ -435,7 +435,7 @@ proc tie_strip {inst x_left y} {
     select cell draw_new
     delete
     set found [draw::cell_terminals_rppd $def]
-    # turned by 270: the cell's R2 (bottom) goes right... the turn is chosen so that R1 lies left
+    # turned so that R1 lies at the left end
     lassign [dict get $found R1] x1 y1
     lassign [dict get $found R2] x2 y2
     set orient [expr {$y1 < $y2 ? 90 : 270}]
