@@ -84,9 +84,12 @@ set bias_lines   {ibn 1.6 tp 0.8 ibn 0 tn -0.8 ibn -1.6}
 set corridor     3.2
 set corridor_step 0.6
 set tie_pitch    1.2
-# strips from the top; the even ties (0-4, 2-6) outside the odd ones, so that both groups have the
-# same wire
+# strips from the top, and each strip's tap slot in the left and right corridors (0 next to the
+# strips' ends). A corridor's outer slots carry more fringe to the substrate and the well than its
+# inner ones, so every strip takes one outer slot at most and each parity two in all.
 set tie_order    {0 1 3 2}
+set tie_left     {1 0 2 3}
+set tie_right    {0 2 3 1}
 set tie_first    1
 
 # ---- device helpers ----------------------------------------------------------------------------
@@ -389,13 +392,15 @@ proc channel {x1 x2 xs1 xs2} {
 
 # ---- ties --------------------------------------------------------------------------------------
 # Four rppd strips along the row under the PMOS, alike and with the same ends. Each end leaves
-# through a Metal1 step outward, a deeper strip's further out, so that no tap crosses another
-# strip; every tap runs up to the channel's top edge.
+# through a Metal1 step outward to its slot, clear of the strips; every tap runs from the deepest
+# strip's level up to the channel's top edge, so that all taps have the same length and the same
+# neighbours along it.
 
 proc ties {} {
-    global tie_size tie_order tie_first pitch corridor corridor_step tie_pitch level
+    global tie_size tie_order tie_left tie_right tie_first pitch corridor corridor_step tie_pitch level
     set strips [llength $tie_order]
     set x_left [expr {$tie_first * $pitch + $corridor + $strips * $corridor_step}]
+    set y_floor [expr {$level(tie0) - ($strips - 1) * $tie_pitch}]
     for {set i 0} {$i < $strips} {incr i} {
         set tie [lindex $tie_order $i]
         set inst XT$tie
@@ -409,17 +414,16 @@ proc ties {} {
                 error "ties: the strip's right end overruns its corridor by [expr {-$spare}] um"
             }
         }
-        set step [expr {($i + 1) * $corridor_step}]
         foreach pin {R1 R2} node [list $tie [expr {$tie + 4}]] side {-1 1} {
             lassign [draw::at $inst $pin] xh yh
             if {$side < 0} {
-                set x [expr {$xh - $step}]
+                set x [expr {$xh - ([lindex $tie_left $i] + 1) * $corridor_step}]
             } else {
-                set x [expr {$x_right_tap + $step - $corridor_step}]
+                set x [expr {$x_right_tap + [lindex $tie_right $i] * $corridor_step}]
             }
             draw::wire metal1 0.2 $xh $yh $x $yh
             draw::via1 $x $yh
-            draw::wire metal2 0.2 $x $yh $x $level(channel)
+            draw::wire metal2 0.2 $x $y_floor $x $level(channel)
             draw::via2 $x [track_y $node]
         }
     }

@@ -19,6 +19,5 @@ the bisection found.
 **Fix.** (1) The pairs are placed so that of each parity one node crosses a tp unit, one a tn unit
 and two a starver (pairs {0 1}, {3 2}, {6 7} and the latch's {5 4} in the columns of stages 5, 6,
 0 and 3); the extraction then gives the even nodes 0.81 / 0.86 fF to tp / tn and the odd nodes
-0.86 / 0.84 fF, and 1.37 / 1.35 fF to ibn. (2) is not fixed: the even nodes still carry 1.83 fF
-more to static nets (vss +1.29 fF, vdd +0.48 fF, rel +0.07 fF), mostly on the inner tracks of the
-even group (n2 and n4), and the balance stays off (figures in signoff/pending).
+0.86 / 0.84 fF, and 1.37 / 1.35 fF to ibn. (2) came from the tie taps' slots, not from the
+tracks, and is taken up in the note on the tie corridors.
