@@ -71,13 +71,16 @@ set num_threads=1
 * plant list: path, type, count for delvto and factuo, count for w and l, the kit's delvto
 * and factuo coefficients (V.um, um), group; w and l draw 4 and 2 nm whatever the size.
 * Ring and latch devices are found in the simulated netlist by benches/devices.tcl, so that the
-* same plants reach an extracted cell; pname keeps the schematic name for the log.
+* same plants reach an extracted cell; pname keeps the schematic name for the log. A device that
+* the extraction draws as units is planted in every unit alike, with the sigma of their sum.
 shell tclsh $ROOT/benches/devices.tcl cells.spice ring $ROOT/cells/ring.spice devices_ring.ng xns2 xnt2 xmd0 xmdn xc0 xmdp xpi2 xni2 xpr2 xd2 xdt23
 source devices_ring.ng
+set ringunits = ( $devunits )
+set ringowner = ( $devowner )
 shell tclsh $ROOT/benches/devices.tcl cells.spice latch $ROOT/cells/latch.spice devices_latch.ng xmn1
 source devices_latch.ng
+set latchunits = ( $devunits )
 set pname = ( xring.xns2 xring.xnt2 xring.xmd0 xring.xmdn xring.xc0 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
-set pdev = ( xring.$dev_xns2 xring.$dev_xnt2 xring.$dev_xmd0 xring.$dev_xmdn xring.$dev_xc0 xring.$dev_xmdp xring.$dev_xpi2 xring.$dev_xni2 xring.$dev_xpr2 xring.$dev_xd2 xring.$dev_xdt23 xlatch.$dev_xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
 set ptyp = ( nmos nmos nmos nmos pmos pmos pmos nmos pmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
 set pnvt = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.94 38 1 1 1 1 )
 set pnwl = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.33 37 1 1 1 1 )
@@ -141,10 +144,16 @@ let idx = 0
 let sgn = 0
 let kt = 0
 let pidx = 0
+let nring = 0
+let nunit = 0
+let ku = 0
+let nomv = vector(64)
 set bs_tend = 200n
 set bs_name = attribution
 
-set nd = $#pdev
+set nd = $#pname
+set nu = $#ringowner
+let nring = $ringowner[$nu]
 let idx = 1
 while idx le $nd
   echo "attr_plant $pname[$&idx] $ptyp[$&idx] $pnvt[$&idx] $pnwl[$&idx] $pgrp[$&idx]"
@@ -224,8 +233,40 @@ foreach tc 27 -40 85
   while idx le $nd
     let pidx = idx - 3*floor((idx - 1)/3)
     if (part lt 0.5) or (pidx eq part)
-      set dv = n.$pdev[$&idx].nsg13_lv_$ptyp[$&idx]
-      let area = @{$dv}[w]*@{$dv}[l]*@{$dv}[mult]*1e12
+
+      * units: a ring device's by their owner number, the latch's, or the one instance
+      set units = ( $pname[$&idx] )
+      if idx le nring
+        set units = ( )
+        let ku = 1
+        while ku le $#ringunits
+          if $ringowner[$&ku] eq idx
+            set units = ( $units xring.$ringunits[$&ku] )
+          end
+          let ku = ku + 1
+        end
+      end
+      if idx eq nring + 1
+        set units = ( )
+        let ku = 1
+        while ku le $#latchunits
+          set units = ( $units xlatch.$latchunits[$&ku] )
+          let ku = ku + 1
+        end
+      end
+      let nunit = $#units
+      if (nunit lt 1) or (nunit gt 64)
+        echo "attribution: ERROR $pname[$&idx] has $&nunit units"
+        let ok = 0
+        break
+      end
+      let area = 0
+      let ku = 1
+      while ku le nunit
+        set dv = n.$units[$&ku].nsg13_lv_$ptyp[$&idx]
+        let area = area + @{$dv}[w]*@{$dv}[l]*@{$dv}[mult]*1e12
+        let ku = ku + 1
+      end
       let kt = 1
       while kt le 4
         set term = $terms[$&kt]
@@ -236,12 +277,28 @@ foreach tc 27 -40 85
         if kt eq 2
           let sig = $pafu[$&idx]/sqrt(area)
         end
-        let nom = @{$dv}[$term]
+        let ku = 1
+        while ku le nunit
+          set dv = n.$units[$&ku].nsg13_lv_$ptyp[$&idx]
+          let nomv[ku - 1] = @{$dv}[$term]
+          let ku = ku + 1
+        end
         foreach sg 1 -1
-          let val = nom + $sg*sig
-          alter @{$dv}[$term] = $&val
+          let ku = 1
+          while ku le nunit
+            set dv = n.$units[$&ku].nsg13_lv_$ptyp[$&idx]
+            let val = nomv[ku - 1] + $sg*sig
+            alter @{$dv}[$term] = $&val
+            let ku = ku + 1
+          end
           source benches/plant_shift.ng
-          alter @{$dv}[$term] = $&nom
+          let ku = 1
+          while ku le nunit
+            set dv = n.$units[$&ku].nsg13_lv_$ptyp[$&idx]
+            let nom = nomv[ku - 1]
+            alter @{$dv}[$term] = $&nom
+            let ku = ku + 1
+          end
           if ps_ok eq 0
             let ok = 0
             break
