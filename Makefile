@@ -17,7 +17,7 @@ MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS       ?= 3
 ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS    := latch
+LAYOUTS    := latch ring
 
 .PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings clean
 
@@ -37,6 +37,7 @@ layout:
 	    || { cat build/layout/$$cell/magic.log; exit 1; }; \
 	  grep "^$$cell:" build/layout/$$cell/magic.log; \
 	  test -s build/gds/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; \
+	  $(PYTHON_EXE) layout/extblock.py build/gds/$$cell.gds || exit 1; \
 	done
 
 # Substrate-tie distance (LU.b) and wide-metal spaces of each drawn block, printed.
