@@ -82,8 +82,8 @@ source devices_latch.ng
 set latchunits = ( $devunits )
 set pname = ( xring.xns2 xring.xnt2 xring.xmd0 xring.xmdn xring.xc0 xring.xmdp xring.xpi2 xring.xni2 xring.xpr2 xring.xd2 xring.xdt23 xlatch.xmn1 xdac.xmu4_0 xdac.xmm0 xbias.xpn xbias.xno xbias.xnp xbias.xnf )
 set ptyp = ( nmos nmos nmos nmos pmos pmos pmos nmos pmos nmos nmos nmos pmos pmos pmos nmos nmos nmos )
-set pnvt = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.94 38 1 1 1 1 )
-set pnwl = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.33 37 1 1 1 1 )
+set pnvt = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.94 43.75 1 1 1 1 )
+set pnwl = ( 8 8 2 1 2 1 8 8 8 6 3 2 15.33 43.56 1 1 1 1 )
 set pavt = ( 3.9e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3 3.9e-3 )
 set pafu = ( 5e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 3.3e-3 5e-3 5e-3 5e-3 3.3e-3 3.3e-3 3.3e-3 5e-3 5e-3 5e-3 )
 set terms = ( delvto factuo w l )

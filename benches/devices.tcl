@@ -8,8 +8,10 @@
 # m=N may stand in the netlist as N instances of m=1 (an extraction draws each unit): dev_NAME is
 # then the list ( INSTANCE ... ), and a bench plants or probes every unit alike. OUT also holds
 # every unit of the names given, in their order, as devunits, and each unit's name number as
-# devowner. A name that finds no device, or devices of another total m, in either netlist is an
-# error, and OUT is not written.
+# devowner. A device drawn as parallel fingers (no instance of its W, instances of its nets and
+# L whose widths add up to W times m) maps to those fingers in the same way. A name that finds no
+# device, or devices of another total m or width, in either netlist is an error, and OUT is not
+# written.
 
 proc fail {message} {
     puts stderr "devices: $message"
@@ -104,6 +106,7 @@ proc mos_devices {path cell} {
         set key [list $model $gate $bulk $pair [format %.4g $w] [format %.4g $l]]
         dict set devices $head $key
         set ::units($path,$head) $m
+        set ::width($path,$head) $w
     }
     if {$found != 1} {
         fail "$path: no single .subckt $cell"
@@ -115,6 +118,21 @@ proc matches {devices key} {
     set names {}
     dict for {name other} $devices {
         if {$other eq $key} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# the key without the width, for a device drawn as parallel fingers
+proc fingers_key {key} {
+    lreplace $key 4 4
+}
+
+proc finger_matches {devices key} {
+    set names {}
+    dict for {name other} $devices {
+        if {[fingers_key $other] eq [fingers_key $key]} {
             lappend names $name
         }
     }
@@ -148,6 +166,23 @@ foreach name [lrange $argv 4 end] {
         incr total $units($netlist,$instance)
     }
     set wanted $units($schematic,$name)
+
+    # no instance of its width: parallel fingers whose widths add up to it
+    if {[llength $found] == 0} {
+        if {[llength [finger_matches $drawn $key]] != 1} {
+            fail "$schematic: $name is not told apart from [join [finger_matches $drawn $key] {, }] by its nets and length"
+        }
+        set found [finger_matches $simulated $key]
+        set sum 0.0
+        foreach instance $found {
+            set sum [expr {$sum + $width($netlist,$instance) * $units($netlist,$instance)}]
+        }
+        set full [expr {$width($schematic,$name) * $wanted}]
+        if {[llength $found] == 0 || abs($sum - $full) > 1e-3 * $full} {
+            fail "$netlist: [llength $found] devices of [format %.4g $sum] m of width in all match $name of [format %.4g $full] m ($key)"
+        }
+        set total $wanted
+    }
     if {[llength $found] == 0 || $total != $wanted} {
         fail "$netlist: [llength $found] devices of m $total in all match $name of m=$wanted ($key)"
     }

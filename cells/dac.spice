@@ -17,12 +17,12 @@
 * and wire, so capacitance and leakage are equal on tp and tn.
 *
 * THE UNIT RATIO (the one place it is set): a unit is one PMOS W=1u L=20u; the master diode is
-* NMAST = 600 such units (37 instances of 16 and one of 8, XMM0-XMM37), so I_u = idac/600 (0.43 nA
-* at idac = 0.25 uA: LSB = 2*I_u = 0.85 nA at tt). Checked against the ring's figures on the
-* schematic (the drift run, doc/runs/drift.md, attempt 2): sigma_noise 5.52 nA at tt over the
-* pi mode's band (an estimate from .noise), so LSB = sigma_noise/6.5 (budget sigma_noise/6; at
-* most sigma_noise/5.2 at every corner and temperature); sigma_mm 10.8 nA over 20 draws at tt, so
-* the half range of 127.5 LSB is 10 sigma_mm (budget 4).
+* NMAST = 700 such units (43 instances of 16 and one of 12, XMM0-XMM43), so I_u = idac/700 (0.36 nA
+* at idac = 0.25 uA: LSB = 2*I_u = 0.72 nA at tt). Sized on the extracted ring, whose noise
+* current is 5.0 nA at tt over the pi mode's band (an estimate from .noise), 10 % below the
+* schematic's: with NMAST = 600 the LSB was sigma_noise/5.8 at tt (budget sigma_noise/6) and
+* about sigma_noise/4.4 at fast, -40 C (budget sigma_noise/5). sigma_mm is 10.8 nA over 20 draws
+* at tt (schematic), so the half range of 127.5 LSB is about 8 sigma_mm (budget 4).
 * Same geometry for master and units, so the ratio is a pure device count and does not move with
 * temperature or process.
 *
@@ -50,7 +50,7 @@
 
 .subckt dac vdd vss idac c0 c1 c2 c3 c4 c5 c6 c7 tp tn
 
-* master diode: NMAST = 600 units (sets I_u = idac/600), 37 x 16 + 8
+* master diode: NMAST = 700 units (sets I_u = idac/700), 43 x 16 + 12
 XMM0  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMM1  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMM2  idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -88,7 +88,13 @@ XMM33 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2
 XMM34 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMM35 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMM36 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMM37 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM37 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM38 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM39 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM40 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM41 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM42 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM43 idac idac vdd vdd sg13_lv_pmos w=1u l=20u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate line along the master and the 255 units
 xw_idac idac vss cparasitic c=20f
 

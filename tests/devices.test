@@ -71,7 +71,7 @@ test devices-9 {a device of another size is not the schematic's} -body {
     close $channel
     set resized [makeFile $text resized.spice]
     lassign [map $resized xns0] code message text
-    list $code [string match "*0 devices of m 0 in all match xns0*" $message] $text
+    list $code [string match "*1 devices of 3e-06 m of width in all match xns0*" $message] $text
 } -result {1 1 {}}
 
 # a master of m=3 and a capacitor of m=2, each drawn as units
@@ -82,6 +82,16 @@ proc map_units {netlist args} {
     set ::schematic $schematic
     return $result
 }
+
+test devices-16 {a device drawn as two fingers maps to both} -body {
+    lassign [map_units [file join $cases devices_fingers_extracted.spice] xns xmd] code message text
+    list $code [lrange [split [string trim $text] \n] 2 end]
+} -result {0 {{set dev_xns = ( x2 x6 )} {set dev_xmd = ( x0 x3 x5 )} {set devunits = ( x2 x6 x0 x3 x5 )} {set devowner = ( 1 1 2 2 2 )}}}
+
+test devices-17 {fingers that add up to half the width fail} -body {
+    lassign [map_units [file join $cases devices_fingers_short.spice] xns] code message text
+    list $code [string match "*width in all match xns*" $message] $text
+} -result {1 1 {}}
 
 test devices-10 {an m=N device maps to its N extracted units, in netlist order} -body {
     lassign [map_units [file join $cases devices_units_extracted.spice] xcg xmd xns] code message text
