@@ -4,18 +4,20 @@ Chalbit is a trimmed bistable-ring entropy source: a hard analog macro on IHP SG
 devices, 1.08 to 1.32 V, -40 to 85 C) that turns each release of an eight-stage current-starved
 NAND ring into one random bit, and whose 8-bit differential trim current DAC sets the ones fraction
 to 50 +- 5 % after production trim, at a few microamps. It feeds the conditioner of a secure-boot and
-key-generation block. The trim current follows the ring's own offset law over temperature (I_dac
-times R_rppd flat), so a single trim at 27 C holds from -40 to 85 C.
+key-generation block. The DAC tilts every stage of the ring through a tilt unit beside its starver,
+from a current whose temperature law is set against the ring's own offset law, so that a single
+trim at 27 C moves little from -40 to 85 C. How little is measured by the drift run
+(`doc/runs/drift.md`); the model rows that judge it are not built yet.
 
 ## Block diagram
 
 ```
             vdd
-   +------+ pb,pc +----------+ ibn, ibp (PTAT, 1.00 uA) +------------------------+ qa  +---------+
-   | ref  |------>|   bias   |------------------------->| ring: 8 starved NAND2, |---->|  latch  |--> bit
-   | beta |       | cascoded |  idac (tracking law)     | k<->k+4 ties, dummies, |     |StrongARM|
-   | mult.|       | mirrors  |-------+                  | stage 0/1 own diodes   |---->|  + SR   |
-   +------+       +----------+       v                  +---^-------^--------^---+ qb  +----^----+
+   +------+ pb,pc +----------+ ibn (PTAT, 1.00 uA), ibp +-------------------------+ qa  +---------+
+   | ref  |------>|   bias   |------------------------->| ring: 8 starved NAND2,  |---->|  latch  |--> bit
+   | beta |       | cascoded |  idac (tracking law)     | a tilt unit per stage,  |     |StrongARM|
+   | mult.|       | mirrors  |-------+                  | k<->k+4 ties, dummies   |---->|  + SR   |
+   +------+       +----------+       v                  +---^-------^--------^----+ qb  +----^----+
                             +----------------+   tp, tn     |       | rel    |              | clkb
    c0..c7 (trim pins) ----->| dac: 8 bits,   |--------------+   +---+--------+--------------+--+
                             | differential   |                  | clkgen: buffers, release     |<-- clk
@@ -27,75 +29,59 @@ Each cycle of the clock (1 MHz) releases the ring from "all nodes high" while `c
 (500 ns); mismatch, the trim tilt and noise decide which of its two states it settles to; when
 `clk` falls the StrongARM latch samples qa/qb and holds `bit` until the next fall. One block a
 file under `cells/`: `ref.spice`, `bias.spice`, `ring.spice`, `dac.spice`, `latch.spice`,
-`clkgen.spice`, and the top `chalbit.spice` (the six blocks wired, nothing else).
+`clkgen.spice`, and the top `chalbit.spice` (the six blocks wired, nothing else). The ring and
+the latch are drawn (`layout/ring.tcl`, `layout/latch.tcl`, Magic scripts placing the kit's
+devices); every bench simulates their extraction, and the other blocks as schematics.
 
 ## Results
 
-From the sign-off run of 2026-12-24 (`make check`, which runs `signoff run signoff/chalbit.toml`;
-signoff 1.6c, ngspice-45), every figure on the **schematic** (transistors with junction areas and
-estimated wire loads; nothing is drawn or extracted yet). Corners: tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, rppd and capacitors worst case), fast (ff, 1.32 V, 85 C, best case). The worst value
-is shown with its corner.
+@RESULTS@
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| Reference start-up, t90 from the ramp's start (`startup`) | <= 20 us | 5.46 | **8.85** | 4.55 | met |
-| Reference loop: gain margin (`refloop`) | >= 6 dB | 9.94 | **9.79** | 10.44 | met |
-| Bias current at typical (`bias`) | 0.99-1.01 uA | **1.0004** | - | - | met |
-| Bias current at every corner (`bias`) | 0.606-1.386 uA | 1.000 | 0.703 | **1.331** | met |
-| Decision time, one LSB from balance (`decide`) | <= 400 ns | 27.3 | **29.8** | 27.1 | met (schematic; the row asks for the extracted ring and latch) |
-| Trim range, 40-run mismatch set (`trimrange`) | flipped in every run | - | 40 of 40 | 40 of 40 | met |
-| Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **6.16** | - | - | met |
-| Whole macro at typical, 16 releases (`top`) | 16 good | **16** | - | - | met |
-| Whole macro at every corner (`top`) | 16 good | 16 | 16 | 16 | met |
-| Ones fraction after trim; drift to -40 and 85 C; model agreement (model) | 45-55 %; 35-65 %; <= 1 LSB | | | | not built: pending |
-| Sequencer bench, reset test, flow slack and violations (logic) | 0 failures; >= 0 ns | | | | not built: pending |
-
-Rows of the project's own (cases from a second review of the plan), same run:
-
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| Split offset (stages 0-3 against 4-7, +-5 mV) trimmed to balance, decision in a 2 us release (`wave`) | <= 400 ns | 26.9 | **29.6** | 26.6 |
-| Largest DAC step at the major carries over the noise current, at 27 C (`trimstep`) | <= 0.2222 | 0.151 | 0.144 | **0.155** |
-
-Other figures of the same run: nominal balance code 126.6 at tt (`decide`; 127.5 is mid-code),
-flip code 127 and 6.11 / 6.16 / 6.16 / 6.11 uA at codes 0 / 127 / 128 / 255 (`supply`), LSB 1.69 nA
-at tt (`decide`). The ring's noise current is **an estimate from `.noise`** at the metastable point:
-11.1 nA at tt (`noise`, doc/runs/rho_tt.md); over 20 mismatch samples the balance current's sigma
-is 36.9 nA, so rho = 3.32 (schematic, recorded run `make rho`), and the DAC's LSB is sigma_noise/6.6.
-
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Today the last line is
-`SIGNOFF OPEN`: every row on transistors is met, and what is open stands in `signoff/pending` (the
-model, the sequencer, its flow, the layouts, three planted faults not built yet, and one planted
-fault that the start-up row does not catch, kept as a listed miss).
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Today the last line of
+`signoff run signoff/chalbit.toml` is `SIGNOFF OPEN`: every row on transistors is met, and what
+is open stands in `signoff/pending` (the model, the sequencer and its flow, the planted faults that
+wait for them, and the budgets of the architecture that are not met, each with its figure).
 
 ## What you need
 
 - `signoff`, the project's sign-off command (installed on this machine; `signoff help`). It judges
-  every row of the specification; the project writes no check of its own for what it judges.
-- ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
-- GNU make, patch, and Python 3 with pytest (`.ci/run` installs make, patch and python3-pytest from
-  Debian's packages when they are missing).
+  every row of the specification, DRC and LVS of the drawn blocks and the planted faults; the
+  project writes no check of its own for what it judges.
+- ngspice 45 with the kit's OSDI models, Magic, and the IHP SG13G2 kit under `$PDK_ROOT` (default
+  /opt/pdk); Python 3 with the klayout module (`$PYTHON_EXE`) for the layout steps.
+- GNU make, patch, Tcl and Python 3 with pytest (`.ci/run` installs make, patch, tcl and
+  python3-pytest from Debian's packages when they are missing).
 
 ## Two commands
 
     make demo     # the whole macro at typical: 16 releases, each bit, and the supply current
-    make check    # what CI runs: build, the measurement scripts' tests, then signoff run
+    make check    # what CI runs: layouts, the measurement scripts' tests, then signoff run
 
-`make rho` and `make tracking` are longer runs whose results are recorded under `doc/runs/`
-(failures too). `.ci/run` is CI: it installs what it uses, prints `signoff/pending`, runs
-`make check` and prints each bench's minutes.
+`.ci/run` is CI: it installs what it uses, prints `signoff/pending`, runs `make check` and prints
+each bench's minutes. The longer runs below are outside CI; each has its record under `doc/runs/`,
+which names the commit it ran on.
+
+| command | what it runs | record |
+|---|---|---|
+| `make drift` | 20 mismatch draws at tt and seeds 1-8 at slow and fast, each at -40, 27 and 85 C: the trimmed residual in noise units | `drift.md` |
+| `make attribution` | delvto, factuo, w and l planted on one device of every kind, at tt and slow | `attribution.md` |
+| `make crossings` | each block's shortest benches at the six crossings of the ranges | `crossings.md` |
+| `make rho` | balance current over 20 draws at tt against the noise | `rho_tt.md` |
+| `make trimstep` | the DAC's carry steps over 20 draws at tt | `trimstep_tt.md` |
+| `make settle` | mismatch samples at their own balance +-1 LSB, 2 us releases | `settle.md` |
+| `make tracking` | a planted offset of 3 sigma_mm at -40, 27 and 85 C | `tracking_tt.md` |
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE, each size with its reason |
-| `benches/` | plain ngspice decks, each with its figure's definition at the top; `rho.py` and `release_measure.ng` compute figures and have tests |
-| `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows |
+| `layout/` | the Magic scripts of the drawn blocks, their measurements (LU.b, wide-metal spaces) and pictures |
+| `benches/` | plain ngspice decks, each with its figures at the top, and the measurement scripts they source |
+| `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows; `ring.toml` and `latch.toml` judge the drawn blocks alone |
 | `signoff/pending` | every row not met and every part not built yet |
 | `tests/` | the measurement scripts' tests (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/review.md` | the design review's findings R1-R16 and the test or run that answers each |
-| `doc/design_review.rst` | cases from a second review of the plan |
+| `doc/design_review.rst` | every review finding (R1-R24) and the test or run that answers it |
 | `doc/notes/` | each design failure met, its cause and fix |
-| `doc/runs/` | recorded runs: rho at tt, settling of mismatch samples, temperature tracking |
+| `doc/runs/` | the recorded runs |
+| `doc/layout_ring.png`, `doc/layout_latch.png` | the drawn blocks |
