@@ -70,3 +70,8 @@ Btemp ntemp 0 V = temper
 .nodeset v(xring.n0)={vdd-0.5} v(xring.n1)={vdd-0.5} v(xring.n2)={vdd-0.5} v(xring.n3)={vdd-0.5}
 .nodeset v(qb)={vdd-0.5} v(qa)={vdd-0.5} v(xring.n6)={vdd-0.5} v(xring.n7)={vdd-0.5}
 
+
+* Every operating point of the drawn ring converges in gmin stepping with this shunt (10 pA per
+* volt on every node, alike on every ring node); without it the point at ff, -40 C fell back to a
+* transient operating point, which the hold's 1e12 s low-pass cannot follow.
+.option rshunt=1e11
