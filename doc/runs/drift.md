@@ -92,3 +92,43 @@ by about as much the other way to 85 C. Their drift does not follow their offset
 sits 5 LSB above mid-code and moves +2.2 LSB to -40 C; draw 13 sits 10.6 LSB below and moves
 -0.06 LSB). The run folders differ in their seed line only. The attribution of attempt 2
 (`doc/runs/attribution.md`) is the run that says which group carries that part.
+
+## 5. Attempt 3: idac's law set from the attribution; the drawn ring and latch
+
+Attempt 3 makes idac more CTAT (+6.4 % at -40 C, -5.0 % at 85 C against 27 C), the law that the
+attribution of attempt 2 asked for, and runs on the drawn ring and latch: every figure here simulates
+their **extraction** (`make layout`), with ref, bias, DAC and clkgen as schematics. The DAC's master
+is 700 units (LSB 0.73 nA at tt), sized on the extracted ring's noise.
+
+Run: `make drift JOBS=3` on commit 6391c74, three processes at a time, about 45 minutes. Two parts
+of it gave no figure. The fast corner's nominal run and its seed 8 are void: an operating point at
+ff, -40 C fell back to a transient operating point that failed ("timestep too small"), an ngspice
+error. `benches/drift.tcl` refuses a folder with an error, so its last step stopped there; it was
+run again on the folders without those two (`tclsh benches/drift.tcl DIR build/drift/noise`, DIR
+holding the 20 tt draws, the slow runs and fast seeds 1-7). The table gives the figures.
+
+| figure | tt (20 draws) | slow (8) | fast (seeds 1-7) |
+|---|---|---|---|
+| spread to -40 C, sigma_noise | 0.097 | 0.072 | 0.068 |
+| spread to 85 C, sigma_noise | 0.081 | 0.048 | 0.068 |
+| spread to -40 C / 85 C, LSB | 0.570 / 0.610 | 0.401 / 0.349 | 0.406 / 0.511 |
+| nominal part to -40 C / 85 C, sigma_noise | **0.079** / -0.047 | **0.094** / **-0.052** | void |
+| worst abs(z) of seeds 1-8, -40 C / 85 C | 0.185 / 0.134 | 0.255 / 0.048 | 0.194 / 0.142 (seeds 1-7) |
+| ones of seeds 1-8 at -40 C, % | 46.7 to 57.3 | 45.9 to 60.1 | 46.0 to 57.7 (seeds 1-7) |
+| ones of seeds 1-8 at 85 C, % | 47.6 to 55.3 | 48.1 to 51.7 | 47.0 to 55.6 (seeds 1-7) |
+| worst abs(z) of all draws, -40 C / 85 C | 0.337 / 0.201 | as seeds 1-8 | as seeds 1-7 |
+| sigma_noise at 27 / -40 / 85 C, nA | 4.95 / 4.47 / 5.30 | 4.58 / 4.16 / 4.89 | 5.37 / 4.82 / 5.87 |
+| LSB/sigma_noise at 27 / -40 / 85 C | 0.147 / 0.172 / 0.133 | 0.153 / 0.180 / 0.138 | 0.144 / 0.169 / 0.133 |
+| sigma_mm at 27 C, nA; rho | 8.67; 1.75 | 7.95; 1.74 | 11.02; 2.05 |
+| half range of the DAC, sigma_mm | 10.7 | 11.3 | 9.0 |
+
+Every draw of seeds 1-8 (1-7 at fast) lies within 35-65 % at both ends; twelve of the 46 residuals
+fall outside the aim of 45-55 %. The spread over the draws meets 0.1 sigma_noise at every corner
+and both ends. The nominal part misses 0.05 sigma_noise cold at tt and at both ends at slow: the
+drawn ring balances 2.3 codes above mid-code (its even nodes carry 0.37 fF more to static nets,
+signoff/pending, layout-ring), and that capacitive offset follows the ring's fall rate, not the
+DAC's law, so it moves -0.46 LSB to -40 C at tt. LSB/sigma_noise meets 1/6 at tt and 1/5
+everywhere. The seeds' residuals at fast, -40 C and the fast nominal part are not known.
+
+The drift row (Chalbit architecture, Budgets, drift) was missed by attempts 0, 1 and 2 at tt and
+is met by attempt 3 in its spread; what is left is the nominal part, which comes from the drawing.
