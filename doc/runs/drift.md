@@ -122,7 +122,7 @@ holding the 20 tt draws, the slow runs and fast seeds 1-7). The table gives the 
 | sigma_mm at 27 C, nA; rho | 8.67; 1.75 | 7.95; 1.74 | 11.02; 2.05 |
 | half range of the DAC, sigma_mm | 10.7 | 11.3 | 9.0 |
 
-Every draw of seeds 1-8 (1-7 at fast) lies within 35-65 % at both ends; twelve of the 46 residuals
+Every draw of seeds 1-8 (1-7 at fast) lies within 35-65 % at both ends; six of the 46 residuals
 fall outside the aim of 45-55 %. The spread over the draws meets 0.1 sigma_noise at every corner
 and both ends. The nominal part misses 0.05 sigma_noise cold at tt and at both ends at slow: the
 drawn ring balances 2.3 codes above mid-code (its even nodes carry 0.37 fF more to static nets,
