@@ -155,3 +155,36 @@ starvers' factuo and w terms the other way (-17 % and +21 %). Over all plants th
 the LSB law x1.031 at -40 C and x0.957 at 85 C, which would bring the tt sums from 0.896 / 0.984 to
 0.773 / 0.783 LSB (about 0.135 / 0.112 sigma_noise), still above the budget of 0.1 sigma_noise. That
 law is attempt 3 (`cells/bias.spice`).
+
+## 5. Attempt 3 on the drawn ring
+
+Run: `make attribution JOBS=3` on commit 6391c74 (idac's law of attempt 3, the DAC's 700-unit
+master), the ring and the latch **extracted**, three processes a corner, about 55 minutes for tt and
+slow. Every plant was antisymmetric in its sign within the check used above. The closure is against
+`doc/runs/drift.md`, attempt 3. The table gives each group's share at tt, slow in brackets.
+
+| group (count) | offset at 27 C, nA | share of sigma_mm^2 | drift to -40 C, LSB | drift to 85 C, LSB |
+|---|---|---|---|---|
+| NMOS starvers XNS (8) | 10.94 (9.80) | 89.1 % | 0.308 (0.385) | 0.361 (0.316) |
+| trip devices XPI (8) | 1.80 (1.49) | 2.4 % | 0.592 (0.525) | 0.662 (0.468) |
+| tilt masters XMD0/XMD1 (2) | 2.26 (1.97) | 3.8 % | 0.223 (0.189) | 0.296 (0.159) |
+| tilt units XNT (8) | 2.19 (1.92) | 3.6 % | 0.205 (0.191) | 0.259 (0.133) |
+| base-current copies XC0/XC1 (2) | 0.83 (0.68) | 0.5 % | 0.331 (0.189) | 0.248 (0.192) |
+| NMOS switches XNI (8) | 0.80 (0.75) | 0.5 % | 0.236 (0.112) | 0.050 (0.062) |
+| reset pull-ups XPR (8) | 0.33 (0.25) | 0.1 % | 0.203 (0.122) | 0.197 (0.181) |
+| every other group | < 0.2 | < 0.1 % | < 0.11 | < 0.21 |
+
+| figure | tt | slow |
+|---|---|---|
+| sigma_mm from the groups, nA | 11.58 | 10.34 |
+| drift to -40 C / 85 C from the groups, LSB | 0.885 / 0.970 | 0.770 / 0.664 |
+| drift spread of the draws to -40 C / 85 C, LSB | 0.570 / 0.610 (20 draws) | 0.401 / 0.349 (8 draws) |
+| groups over draws, -40 C / 85 C | **1.55 / 1.59** | **1.92 / 1.90** |
+| sigma_mm of the draws at 27 C, nA | 8.67 | 7.95 |
+
+The attribution does not stand for attempt 3: the groups give half as much again as the draws, in
+drift and in sigma_mm (11.6 against 8.7 nA at tt). The sums count every term of every device as
+independent, and the w and l terms of a device drawn as fingers or units by their instance counts;
+which of these overcounts was not looked into. Its ranking agrees with attempt 2 in the starvers and
+the tilt path; what the new law changed is the starvers' drift (0.54 / 0.73 LSB before, 0.31 / 0.36
+now), so the trip devices now carry the largest share.
