@@ -20,6 +20,11 @@
 * What it does not do: no decision times (the decide bench), no noise (the noise bench, an
 * estimate from .noise); the ring and latch are schematic until they are drawn.
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 
 * ---- reference and bias ----

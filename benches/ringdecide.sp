@@ -12,6 +12,11 @@
 
 .include cells/latch.spice
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 
 * ---- bias as the bias block and the DAC at mid-code feed it ----

@@ -30,6 +30,11 @@
 * What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
 * elsewhere), no extraction; the count over samples is read from the runs' figures, not printed.
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 
 * ---- reference and bias ----

@@ -16,6 +16,11 @@
 
 .param code=0
 .func bit_of(c, k) {floor(c / 2**k) - 2 * floor(c / 2**(k + 1))}
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 1u 1n 1n 499n 1u)
 Rclk clk_s clk 1k

@@ -14,6 +14,11 @@
 * 1 ns edges; the macro's output drives a 5 fF load (the conditioner's input, estimated).
 * Not simulated: transient noise (ngspice's devices are silent in transient).
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 PWL(0 0 10u {vdd})
 * clock: low (ring held in reset) until 30 us, then 1 MHz, 50 %, 1 ns edges
 Vclk clk_s 0 PULSE(0 {vdd} 30u 1n 1n 499n 1u)

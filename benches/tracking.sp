@@ -50,6 +50,11 @@
 .param sigma_mm_na = 10.8
 .param plant_xpi3 = 0
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 * sigma_mm_na, read by the control block as a voltage
 Vsigmm nsigmm 0 {sigma_mm_na}

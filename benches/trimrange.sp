@@ -18,6 +18,11 @@
 * What it does not do: no noise (a sample released at its own balance is undecided here, and reads 0);
 * no balance code (decide prints the nominal one; the balance bench gives it per sample).
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 Xref vdd 0 pb pc ref
 Xbias vdd 0 pb pc ibn ibp idac bias

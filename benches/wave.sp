@@ -38,6 +38,11 @@
 * elsewhere), one planted pattern and size (dvw below: 5 mV, ~5 sigma_VT of a 4u x 4u starver),
 * no extraction.
 
+* Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
+* node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
+* point that failed.
+.option rshunt=1e11
+
 Vdd vdd 0 {vdd}
 
 * ---- reference and bias ----
