@@ -35,12 +35,55 @@ devices); every bench simulates their extraction, and the other blocks as schema
 
 ## Results
 
-@RESULTS@
+From the sign-off run recorded in `doc/runs/signoff.md` (`.ci/run` on a clean clone of commit
+9d796bc, signoff 1.6c, ngspice-45). The ring and the latch are simulated from their extracted
+layouts, ref, bias, DAC and clkgen from their schematics. Corners: tt (1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, passives worst case), fast (ff, 1.32 V, 85 C, best case). The worst value is in bold.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Today the last line of
-`signoff run signoff/chalbit.toml` is `SIGNOFF OPEN`: every row on transistors is met, and what
-is open stands in `signoff/pending` (the model, the sequencer and its flow, the planted faults that
-wait for them, and the budgets of the architecture that are not met, each with its figure).
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| Reference start-up, t90 from the ramp's start (`startup`) | <= 20 us | 5.06 | **11.08** | 4.34 | met |
+| Reference loop: gain margin (`refloop`) | >= 6 dB | 9.94 | **9.79** | 10.43 | met |
+| Bias current at typical (`bias`) | 0.99-1.01 uA | **1.0005** | - | - | met |
+| Bias current at every corner (`bias`) | 0.606-1.386 uA | 1.0005 | 0.7034 | **1.3305** | met |
+| Decision time, one LSB from balance (`decide`) | <= 400 ns | 220.9 | **234.4** | 212.8 | met |
+| Trim range, 40-run mismatch set (`trimrange`) | flipped in every run | - | 40 of 40 | 40 of 40 | met |
+| Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **7.59** | - | - | met |
+| Whole macro, 16 releases (`top`) | 16 good | 16 | 16 | 16 | met |
+| Ones fraction after trim; drift to -40 and 85 C; model agreement (model) | 45-55 %; 35-65 %; <= 1 LSB | | | | not built: pending |
+| Sequencer bench, reset test, flow slack and violations (logic) | 0 failures; >= 0 ns | | | | not built: pending |
+
+The project's own rows, from the same run:
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| Start-up from the held dead state (`startdead`) | <= 20 us | 0.031 | 0.041 | **0.050** | met |
+| Start-up leg's current in the dead state (`startdead`) | >= 0.5 uA | 4.46 | 4.16 | **2.41** | met |
+| Latch evaluate to ring reset (`clkgen`) | >= 5 ns | 10.21 | 12.66 | **7.53** | met |
+| clkgen and latch current at 1 MHz (`clkgen`) | <= 100 nA | **92.4** | - | - | met |
+| Split offset trimmed to balance, decision in 2 us (`wave`) | <= 400 ns | 219.7 | **233.0** | 212.4 | met |
+| Starver V_DS - V_DSsat at 1.08 V (`noise`) | >= 50 mV | 202.2 | **125.1** | 279.2 | met |
+| ibp sink V_DS - V_DSsat at 1.08 V (`noise`) | >= 0 mV | 272.9 | 314.7 | **240.0** | met |
+| Largest carry step over the noise, nominal (`trimstep`) | <= 0.2222 | 0.151 | **0.159** | 0.137 | met |
+| Largest carry step over the noise, 20 draws at tt (`trimstep`) | <= 0.2222 | **0.237** | - | - | missed in 2 draws: pending |
+
+The drawn blocks pass alone: `signoff/latch.toml` and `signoff/ring.toml` end in SIGNOFF PASS (DRC,
+LVS, extraction, the block's own row and its planted layout fault).
+
+The drift of a single 27 C trim was measured on mismatch draws by `make drift` on the extracted ring
+(`doc/runs/drift.md`, attempt 3): seeds 1-8 read 45.9 to 60.1 % ones at -40 C and 47.0 to 55.6 % at
+85 C at tt, slow and fast (fast on seeds 1-7, seed 8 and the nominal run void), the spread over the
+draws is within 0.1 sigma_noise at every corner, and the nominal part misses its budget (0.079 and
+0.094 sigma_noise cold at tt and slow) because the drawn ring balances 2.3 codes off mid-code. The
+ring's noise current is 4.95 nA at tt (an estimate from `.noise` over the regenerating mode's band),
+its mismatch 8.7 nA over 20 draws (rho 1.75, `doc/runs/rho_tt.md`), and the LSB 0.73 nA
+(sigma_noise/6.8).
+
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The last line of `signoff run
+signoff/chalbit.toml` is `SIGNOFF OPEN`: every locked row on transistors is met, and what is open
+stands in `signoff/pending` (the model, the sequencer and its flow, the planted faults that wait
+for them, the row trim_step_draws, the crossing cases and the architecture's budgets that are not
+met, each with its figure).
 
 ## What you need
 
