@@ -18,7 +18,7 @@
 * here). A sample whose balance lies outside -256..+256 nA (beyond the DAC's range) gives no
 * figure and says so.
 * What it does not do: no decision times (the decide bench), no noise (the noise bench, an
-* estimate from .noise); the ring and latch are schematic until they are drawn.
+* estimate from .noise); the ring and latch are simulated from their extraction when their layouts exist.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating

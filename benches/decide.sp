@@ -18,7 +18,7 @@
 * crosses vdd/2, at balance (R3: the DAC's charge kick on stage 0; n0 and n4 are both even nodes
 * and fall together in a balanced ring).
 * What it does not do: no mismatch sweep of its own (run with --samples); no noise (noise is an
-* estimate from .noise elsewhere); the ring and latch are schematic until they are drawn.
+* estimate from .noise elsewhere); the ring and latch are simulated from their extraction when their layouts exist.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating

@@ -114,29 +114,24 @@ proc mos_devices {path cell} {
     return $devices
 }
 
-proc matches {devices key} {
+# the devices whose keys, as PROJECT gives them, equal KEY's
+proc matches {devices key {project whole_key}} {
     set names {}
     dict for {name other} $devices {
-        if {$other eq $key} {
+        if {[$project $other] eq [$project $key]} {
             lappend names $name
         }
     }
     return $names
+}
+
+proc whole_key {key} {
+    return $key
 }
 
 # the key without the width, for a device drawn as parallel fingers
 proc fingers_key {key} {
     lreplace $key 4 4
-}
-
-proc finger_matches {devices key} {
-    set names {}
-    dict for {name other} $devices {
-        if {[fingers_key $other] eq [fingers_key $key]} {
-            lappend names $name
-        }
-    }
-    return $names
 }
 
 if {$argc < 5} {
@@ -169,10 +164,11 @@ foreach name [lrange $argv 4 end] {
 
     # no instance of its width: parallel fingers whose widths add up to it
     if {[llength $found] == 0} {
-        if {[llength [finger_matches $drawn $key]] != 1} {
-            fail "$schematic: $name is not told apart from [join [finger_matches $drawn $key] {, }] by its nets and length"
+        set twins [matches $drawn $key fingers_key]
+        if {[llength $twins] != 1} {
+            fail "$schematic: $name is not told apart from [join $twins {, }] by its nets and length"
         }
-        set found [finger_matches $simulated $key]
+        set found [matches $simulated $key fingers_key]
         set sum 0.0
         foreach instance $found {
             set sum [expr {$sum + $width($netlist,$instance) * $units($netlist,$instance)}]

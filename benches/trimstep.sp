@@ -36,7 +36,6 @@ let ok = 1
 let iref_op_ua = 0
 let vn_spread_mv = 0
 let dc_gain = 0
-let onoise_v = 0
 let sigma_27_na = 0
 let va = 0
 let vb = 0

@@ -30,7 +30,7 @@
 *
 *   THE PTAT:CTAT MIX:
 *        XNp L       -- shorter: more PTAT, I_dac rises with T
-*        LCTAT (um)  -- longer R2: less CTAT; both set I_dac's size (LSB 0.85 nA at tt)
+*        LCTAT (um)  -- longer R2: less CTAT; both set I_dac's size (LSB 0.73 nA at tt)
 .subckt bias vdd vss pb pc ibn ibp idac
 .param lctat=2250
 * ibn: 1.00 uA out

@@ -1,7 +1,7 @@
 * dac: 8-bit binary-weighted differential trim current DAC (Chalbit, sg13_lv)
 *
 * Ports: vdd vss idac c0..c7 tp tn
-*   idac   the bias SINKS idac (tracking law, about 0.25 uA at tt) out of the PMOS master diode (XMM0-XMM37);
+*   idac   the bias SINKS idac (tracking law, about 0.25 uA at tt) out of the PMOS master diode (XMM0-XMM43);
 *   c0..c7 trim code pins (c7 = MSB), full-swing CMOS levels;
 *   tp, tn outputs: currents flow OUT of the DAC INTO the ring's tilt masters (tp: the even stages'
 *          tilt units, tn: the odd stages'), quiet DC nodes at 0.11 to 0.28 V.
@@ -37,8 +37,8 @@
 *   switches NMOS W=0.2u L=0.13u (minimum gate area), bulk at vss, gates driven rail to rail.
 *           An OFF NMOS (gate 0 V) sees only the tp/tn voltage across its gate and junctions. With
 *           the ring's tilt masters that is 0.11 V at fast (ff, 1.32 V, 85 C), and the off side
-*           leaks 41 pA there (LSB/21, against LSB/500; dacchar at fast); with the earlier
-*           masters at 0.19 V it leaked 2.2 pA. PMOS switches were tried first and leaked 86 pA there (gate-
+*           leaks 37.9 pA there (LSB/20 with the 700-unit master, against LSB/500; dacchar at
+*           fast); with the earlier masters at 0.19 V it leaked 2.2 pA. PMOS switches were tried first and leaked 86 pA there (gate-
 *           drain tunnelling and gate-edge junction current with ~1.1 V across the off gate); larger
 *           NMOS switches lose the tilt to on-state gate tunnelling (W=1u L=0.5u reversed the MSB
 *           step at fast), so minimum area it is. On (gate vdd) it passes up to 128 nA with
