@@ -3,7 +3,7 @@
 * attribution.sp: one device of every kind, four mismatch terms
 * ----------------------------------------------------------------------------------------------
 * Simulates the schematic ref, bias, dac, ring, latch and clkgen as in the macro (junction areas,
-* estimated wire loads), nominal models of the corner's process and supply, in one ngspice
+* estimated wire loads; the ring and latch extracted from their layouts), nominal models of the corner's process and supply, in one ngspice
 * process: 27, -40 and 85 C by reset and set temp. Each plant is one term (delvto, factuo, w, l)
 * at +1 or -1 of the kit's sigma on one instance, as the kit draws it.
 * Prints, for benches/attribution.tcl: a line "attr_plant PATH TYPE N_VT N_WL GROUP" for each

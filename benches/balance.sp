@@ -1,7 +1,7 @@
 * balance: the ring's balance current, the tilt at which its decision flips (for sigma_mm)
 *
 * What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads, not extracted), wired as in the macro; one corner, one
+* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro; one corner, one
 * mismatch draw (the run's seed). The bench clock drives clkgen through 1 kohm with 1 ns edges and
 * the code pins are driven through 1 kohm. I_x is a bench current source into tp (same sign as the
 * DAC's tp), never part of the macro. The stimulus and the bisection are those of the decide bench.

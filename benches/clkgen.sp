@@ -1,7 +1,7 @@
 * clkgen: release and evaluate timing, the latch's bit delay and the two blocks' current
 *
 * Simulates the schematic clkgen and latch (transistors with junction areas and wire-load
-* estimates, not extracted) over three 1 MHz clock cycles. The clock is a bench pulse (1 ns edges)
+* estimates; the latch extracted from its layout) over three 1 MHz clock cycles. The clock is a bench pulse (1 ns edges)
 * through 1 kohm. rel drives the ring's own rel gates and route; the latch inputs are bench pulses
 * through 1 kohm that act as the ring (one input falls 200 ns into each release: bit goes 1, 0, 1),
 * and bit drives one minimum inverter.

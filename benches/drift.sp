@@ -3,7 +3,7 @@
 * drift.sp: one draw's balance code at three temperatures
 * ----------------------------------------------------------------------------------------------
 * Simulates the schematic ref, bias, dac, ring, latch and clkgen as in the macro (junction areas,
-* estimated wire loads), one mismatch draw (the run's seed) at the corner's process, supply and
+* estimated wire loads; the ring and latch extracted from their layouts), one mismatch draw (the run's seed) at the corner's process, supply and
 * passives, in one ngspice process: 27, -40 and 85 C by reset and set temp, which keep the draw.
 * At each temperature: the reference current, LSB = (I_dac(255) - I_dac(0))/255 and the balance
 * current by benches/balance_s.ng (DAC at code 128), whose bracket is the DAC's range at 27 C

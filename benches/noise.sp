@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------------------------
 * noise.sp: metastable point by the opened loop, noise over the mode's band
 * ----------------------------------------------------------------------------------------------
-* Simulates the schematic ref, bias, dac, ring and latch (junction areas, estimated wire loads),
+* Simulates the schematic ref, bias, dac, ring and latch (junction areas, estimated wire loads; the ring and latch extracted from their layouts),
 * nominal, DAC at code 128, rel held high and clkb low by bench sources (benches/meta_circuit.cir).
 * The metastable point: a current into n7 that follows the pi-mode sum S at DC holds the pi mode
 * (the loop opened at one node for that mode alone), and its reference is moved by secant steps

@@ -1,7 +1,7 @@
 * startdead: reference start-up from the dead state (figure startdead.t90_us)
 *
 * Simulates the schematic macro (ref, bias, dac, ring, latch, clkgen: transistors with junction
-* areas and estimated wire loads, not extracted) with the clock held low (benches/
+* areas and estimated wire loads; the ring and latch extracted from their layouts) with the clock held low (benches/
 * startup_circuit.cir). The supply is up at {vdd}; the operating point is found with the loop held
 * at zero current by .ic (every mirror and cascode gate of ref and bias at its off rail, the idac
 * line at vdd; the start-up leg is left free), and the transient lets go at t = 0; the record ends

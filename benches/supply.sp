@@ -1,7 +1,7 @@
 * supply: average supply current of the whole Chalbit macro at 1 M releases per second
 *
 * Simulates: cells/chalbit.spice (every block as schematic transistors with junction areas and
-* estimated wire loads, not extracted) at the corner. The reference is started by the operating
+* estimated wire loads; the ring and latch extracted from their layouts) at the corner. The reference is started by the operating
 * point (its start-up leg acts at DC); the reference current there is printed, and no figure is
 * given when it is below 0.5 uA.
 * Prints:

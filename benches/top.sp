@@ -1,7 +1,7 @@
-* top: the whole Chalbit macro on schematic transistors, from the supply ramp
+* top: the whole Chalbit macro on transistors, from the supply ramp
 *
 * Simulates: cells/chalbit.spice (ref, bias, dac, ring, latch, clkgen as transistors; schematic with
-* junction areas and estimated wire loads, not extracted) at the corner's process, supply and
+* junction areas and estimated wire loads; the ring and latch extracted from their layouts) at the corner's process, supply and
 * temperature, one mismatch draw where the run has one.
 * Prints:
 *   good_cycles  figure top.good_cycles: vdd ramps 0 -> {vdd} in 10 us from t = 0; after 30 us, 16

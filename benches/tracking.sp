@@ -1,7 +1,7 @@
 * tracking: the balance code of a part with a planted offset at -40, 27 and 85 C (design review R8)
 *
 * What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads, not extracted), wired as in the macro, in ONE ngspice
+* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro, in ONE ngspice
 * process at the corner's process and supply; one mismatch draw (the run's seed; none at a plain
 * corner run). Code pins and the bench clock through 1 kohm with 1 ns edges (release from 20 ns for
 * 500 ns, as the decide bench). I_x is a bench current source into tp (same sign as the DAC's tp),

@@ -1,7 +1,7 @@
 * trimrange: does the trim reach both decisions? (figure trimrange.flipped, design review R1, R16)
 *
 * What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads, not extracted), wired as in the macro, at the corner and
+* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro, at the corner and
 * the run's mismatch draw (the locked row runs a fixed-seed 40-run set at slow and fast). The bench
 * clock drives clkgen through 1 kohm with 1 ns edges; the code pins are driven through 1 kohm.
 * One release at code 0 and one at code 255, each from the operating point (the reference's

@@ -1,7 +1,7 @@
 * wave: a part trimmed to balance whose two ring halves lean to opposite states (travelling waves, R2)
 *
 * What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads, not extracted), wired as in the macro; one corner, one
+* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro; one corner, one
 * mismatch draw (the run's seed). Code pins and the bench clock through 1 kohm with 1 ns edges; the
 * clock is high (release) from 20 ns for 2 us, so rel stays high ~2 us. I_x is a bench current
 * source into tp (same sign as the DAC's tp), never part of the macro.
