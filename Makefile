@@ -7,6 +7,7 @@
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
 #   make crossings each block's shortest benches at the six crossings of the ranges
 #   make attribution, drift, settle, trimstep   the runs of doc/runs/ of the same names
+#   make model-draws  the model bench over 40 draws at each corner (spread of z)
 
 PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= python3
@@ -19,7 +20,7 @@ ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch ring
 
-.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings clean
+.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings model-draws clean
 
 all: build
 
@@ -112,6 +113,13 @@ settle:
 trimstep:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml trimstep --corner tt --samples 20 -j $(JOBS) | tee build/trimstep_tt.log
+
+# the model bench over 40 draws at each corner; signoff prints each figure's range and sigma
+# (z_cold, z_hot among them); record: doc/runs/model_draws.md
+MODEL_JOBS ?= 6
+model-draws:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chalbit.toml model --corner tt,slow,fast --samples 40 -j $(MODEL_JOBS) | tee build/model_draws.log
 
 # crossings: the record is doc/runs/crossings.md (updated by hand from build/crossings.log)
 crossings:
