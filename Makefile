@@ -67,13 +67,13 @@ demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
 	@grep -E '^(release [0-9]+:|good_cycles|iavg16_ua)' build/signoff/chalbit.sim.top/spec/top/tt/run.log
 
-# rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.py; the
+# rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.tcl; the
 # record is doc/runs/rho_tt.md (updated by hand from the printed figures).
 rho:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast -j 3 | tee build/noise.log
 	$(SIGNOFF) sim signoff/chalbit.toml balance --corner tt --samples 20 -j 3 | tee build/balance_tt.log
-	$(PYTHON) benches/rho.py --balance build/signoff/chalbit.sim.balance/spec/balance \
+	tclsh benches/rho.tcl --balance build/signoff/chalbit.sim.balance/spec/balance \
 	  --noise build/signoff/chalbit.sim.noise/spec/noise --corner tt --samples 20 | tee build/rho_tt.log
 
 tracking:

@@ -14,7 +14,7 @@
 *   ibal_na    I_x at balance, in nA (the part's offset as a current into tp, at code 128)
 *   bal_code   128 + ibal/LSB, the continuous balance code
 * Run with --samples N at one corner: the spread of ibal_na over the samples is sigma_mm, the
-* mismatch of the balance current (the samples' standard deviation is taken by benches/rho.py, not
+* mismatch of the balance current (the samples' standard deviation is taken by benches/rho.tcl, not
 * here). A sample whose balance lies outside -256..+256 nA (beyond the DAC's range) gives no
 * figure and says so.
 * What it does not do: no decision times (the decide bench), no noise (the noise bench, an
