@@ -8,7 +8,6 @@
 #   make crossings each block's shortest benches at the six crossings of the ranges
 #   make attribution, drift, settle, trimstep   the runs of doc/runs/ of the same names
 
-PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
 MAGIC      ?= magic
@@ -51,7 +50,6 @@ layout-png: layout
 	done
 
 test:
-	$(PYTHON) -m pytest -q tests
 	tclsh tests/all.tcl
 
 signoff:

@@ -26,7 +26,7 @@
 *     settle_t_last_edge_plus_ns, settle_t_last_edge_minus_ns: the last such crossing, from rel.
 *   settle_end_dv_plus_mv, settle_end_dv_minus_mv: v(qa) - v(qb) at 2020 ns.
 * The figures of each 2 us release are computed by benches/release_measure.ng (an ngspice command
-* script; known-answer tests in tests/test_release_measure.py).
+* script; known-answer tests in tests/release.test).
 * What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
 * elsewhere), no extraction; the count over samples is read from the runs' figures, not printed.
 

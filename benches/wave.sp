@@ -33,7 +33,7 @@
 *     crossing, from rel: how long a wave lived before it died.
 *   wave_end_dv_plus_mv, wave_end_dv_minus_mv: v(qa) - v(qb) at 2020 ns.
 * The figures of each 2 us release are computed by benches/release_measure.ng (an ngspice command
-* script; known-answer tests in tests/test_release_measure.py).
+* script; known-answer tests in tests/release.test).
 * What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
 * elsewhere), one planted pattern and size (dvw below: 5 mV, ~5 sigma_VT of a 4u x 4u starver),
 * no extraction.

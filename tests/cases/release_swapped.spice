@@ -1,4 +1,4 @@
-* Test input of tests/test_release_measure.py (benches/release_measure.ng, the per-release figures
+* Test input of tests/release.test (benches/release_measure.ng, the per-release figures
 * of the wave and settle benches). No transistors: every node the script reads is a PWL source
 * (times in s, volts), so each figure is known; vdd/2 = 0.6 V.
 * rel rises 20 ns -> 21 ns: it crosses 0.6 V at 20.5 ns, and the last stored point below 0.6 V lies

@@ -92,8 +92,8 @@ met, each with its figure).
   project writes no check of its own for what it judges.
 - ngspice 45 with the kit's OSDI models, Magic, and the IHP SG13G2 kit under `$PDK_ROOT` (default
   /opt/pdk); Python 3 with the klayout module (`$PYTHON_EXE`) for the layout steps.
-- GNU make, patch, Tcl and Python 3 with pytest (`.ci/run` installs make, patch, tcl and
-  python3-pytest from Debian's packages when they are missing).
+- GNU make, patch and Tcl with tcltest (`.ci/run` installs make, patch and tcl from Debian's
+  packages when they are missing).
 
 ## Two commands
 
