@@ -1,10 +1,6 @@
 * ------------------------------------------------------------------------------------------------
 * clkgen.spice: clock buffer, evaluate clock and delayed release
 * ------------------------------------------------------------------------------------------------
-* rel follows clk on both edges, late by the delay stage: it rises after clkb has fallen and falls
-* after clkb has risen. The slow node d1 drives a C-element, never a plain inverter, so no stage
-* draws crowbar current while d1 moves.
-
 .subckt clkgen vdd vss clk rel clkb
 
 * input buffer
@@ -27,12 +23,14 @@ XNL d1 vdd dn  vss sg13_lv_nmos w=0.15u l=3u    ng=1 m=1 as=0.051p ad=0.051p ps=
 XND dn ck2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * C-element: d2 = NOT d1, each side enabled by ck1 only after the clock edge
+* d1 moves over ns, so it must drive this C-element and never a plain inverter, which would
+* conduct across while d1 passes mid-supply.
 XCP1 pu  ck1 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCP2 d2  d1  pu  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCN2 d2  d1  pd  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCN1 pd  ck1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* rel: relb = NOT d2, then the driver of the ring's 20 rel gates (~35 fF with the route)
+* rel: relb = NOT d2, then the driver of the ring's rel gates and route
 XR1P relb d2   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XR1N relb d2   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XI4P rel  relb vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * latch.spice: StrongARM comparator and NAND SR latch
 * ----------------------------------------------------------------------------------------------
-* The ring's six other node pairs carry copies of the input stage (XMN1, XMN2 and an off tail) as
+* The ring's six other nodes carry copies of the input stage (XMN1, XMN2 and an off tail) as
 * dummies: a change of the input devices here must be copied there.
 
 .subckt latch vdd vss clkb inp inn bit
