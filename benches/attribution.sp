@@ -2,15 +2,10 @@
 * ----------------------------------------------------------------------------------------------
 * attribution.sp: one device of every kind, four mismatch terms
 * ----------------------------------------------------------------------------------------------
-* Simulates the schematic ref, bias, dac, ring, latch and clkgen as in the macro (junction areas,
-* estimated wire loads; the ring and latch extracted from their layouts), nominal models of the corner's process and supply, in one ngspice
-* process: 27, -40 and 85 C by reset and set temp. Each plant is one term (delvto, factuo, w, l)
-* at +1 or -1 of the kit's sigma on one instance, as the kit draws it.
-* Prints, for benches/attribution.tcl: a line "attr_plant PATH TYPE N_VT N_WL GROUP" for each
-* plant device, "attr_nominal T LSB_NA IBAL_NA TSTAR_NS" for each temperature, and
-* "attr PATH TERM SIGN T SHIFT_NA SIGMA" for each plant (shift of the balance current into tp).
-* The parameter part (1, 2, 3) runs every third device, so that three processes share the work;
-* part = 0 runs all.
+* Simulates the macro's blocks on nominal models (ring and latch extracted, the others schematic)
+* in one ngspice process at 27, -40 and 85 C. Prints attr_plant, attr_nominal and attr lines for
+* benches/attribution.tcl, and attribution_transients. The parameter part (1, 2, 3) runs every
+* third plant, so that three processes share the work; part = 0 runs all.
 
 .param part = 0
 

@@ -3,9 +3,6 @@
 # attribution.tcl: group shares of offset and drift from plant logs
 # ----------------------------------------------------------------------------------------------
 # Usage: tclsh benches/attribution.tcl DIR ?DRIFTLOG?
-# DIR holds one folder a run (CORNER or CORNER_part_N), each with the run.log of the
-# attribution bench. DRIFTLOG, the output of benches/drift.tcl, adds the closure against draws.
-# Exits 2 on a missing, garbled or incomplete input.
 
 namespace eval attribution {
     variable temps {27 -40 85}

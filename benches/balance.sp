@@ -1,24 +1,11 @@
-* balance: the ring's balance current, the tilt at which its decision flips (for sigma_mm)
-*
-* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro; one corner, one
-* mismatch draw (the run's seed). The bench clock drives clkgen through 1 kohm with 1 ns edges and
-* the code pins are driven through 1 kohm. I_x is a bench current source into tp (same sign as the
-* DAC's tp), never part of the macro. The stimulus and the bisection are those of the decide bench.
-*
-* Figures printed: iref_op_ua (the ref branch current at the operating point; no figure below
-* 0.5 uA); lsb_na = (I_dac(255) - I_dac(0))/255 with I_dac = I(tp) - I(tn) through 0 V sources at
-* the DAC's outputs; idac128_na (the DAC's own tilt at code 128); bisection on I_x (DAC at code
-* 128), from -256 to +256 nA, on the sign of v(qa) - v(qb) at the end of a 500 ns release, to
-* within LSB/64:
-*   ibal_na    I_x at balance, in nA (the part's offset as a current into tp, at code 128)
-*   bal_code   128 + ibal/LSB, the continuous balance code
-* Run with --samples N at one corner: the spread of ibal_na over the samples is sigma_mm, the
-* mismatch of the balance current (the samples' standard deviation is taken by benches/rho.tcl, not
-* here). A sample whose balance lies outside -256..+256 nA (beyond the DAC's range) gives no
-* figure and says so.
-* What it does not do: no decision times (the decide bench), no noise (the noise bench, an
-* estimate from .noise); the ring and latch are simulated from their extraction when their layouts exist.
+* balance: the ring's balance current, the tilt at which its decision flips
+* ----------------------------------------------------------------------------------------------
+* balance.sp: balance current and code of one draw
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
+* mismatch draw; I_x is a bench current into tp. Prints iref_op_ua, lsb_na, idac128_na,
+* bisection_steps, ibal_na and bal_code; benches/rho.tcl takes the spread of ibal_na over the
+* samples. A balance beyond +-256 nA gives no figure.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating

@@ -1,11 +1,10 @@
 * bias: the bias block's output currents on the macro's real loads (figure bias.ibias_ua)
-*
-* Simulates the schematic macro (ref, bias, dac, ring, latch, clkgen: transistors with junction
-* areas and estimated wire loads, not extracted) with the clock held low (benches/
-* startup_circuit.cir), from a supply ramp of 0 to {vdd} in 10 us; figures are means over 90 to
-* 100 us of the transient.
-* Prints ibias_ua (bias.ibn into the ring's NMOS master diode), ibp_ua, idac_ua, iref_ua (the ref
-* branch), startup_leak_na (the start-up leg's current into the loop, R7) and margin = 1.386/ibias.
+* ----------------------------------------------------------------------------------------------
+* bias.sp: bias block outputs on the macro's loads
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro with the clock held low (benches/startup_circuit.cir): ring and latch
+* extracted, the other blocks schematic. Prints, as means over 90-100 us after a 10 us supply
+* ramp, ibias_ua, ibp_ua, idac_ua, iref_ua, startup_leak_na and margin (1.386/ibias_ua).
 
 .param tr=10u
 Vdd vdd 0 PWL(0 0 {tr} {vdd})

@@ -1,19 +1,10 @@
 * clkgen: release and evaluate timing, the latch's bit delay and the two blocks' current
-*
-* Simulates the schematic clkgen and latch (transistors with junction areas and wire-load
-* estimates; the latch extracted from its layout) over three 1 MHz clock cycles. The clock is a bench pulse (1 ns edges)
-* through 1 kohm. rel drives the ring's own rel gates and route; the latch inputs are bench pulses
-* through 1 kohm that act as the ring (one input falls 200 ns into each release: bit goes 1, 0, 1),
-* and bit drives one minimum inverter.
-*
-* Prints, from cycles 2 and 3:
-*   nonoverlap_ns   clkb rising to rel falling (vdd/2 each), the smaller of the two cycles
-*   risegap_ns      clkb falling to rel rising, the smaller of the two cycles
-*   tbit_ns         clk falling to bit crossing vdd/2, the larger of the fall and the rise
-*   bitok           1 when bit reads 0 after cycle 2 and 1 after cycle 3 (within 10 % of a rail)
-*   clkgen_na, latch_na   each block's mean supply current, loads included
-*   iavg_na         their sum
-* No ring, no mismatch, no noise.
+* ----------------------------------------------------------------------------------------------
+* clkgen.sp: clkgen and latch over three clock cycles
+* ----------------------------------------------------------------------------------------------
+* Simulates the schematic clkgen and the extracted latch; rel drives the ring's rel gates and
+* route, and pulses through 1 kohm stand in for the ring at the latch inputs. Prints, from cycles
+* 2 and 3, nonoverlap_ns, risegap_ns, tbit_ns, bitok, clkgen_na, latch_na and iavg_na.
 
 VDD  vdd  0 {vdd}
 VSS  vss  0 0

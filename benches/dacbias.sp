@@ -1,12 +1,11 @@
-* dacbias bench (not a locked row): idac's temperature law at the corner's process, one ngspice run.
-* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
-* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
-* ref + bias + the loads of benches/bias.sp; for each of -40, 27, 85 C (set temp, then a 100 us
-* transient from the 10 us supply ramp) the mean idac over 90-100 us, and idac * R_rppd relative to
-* 27 C, R_rppd(T) read from a bench-local rppd (same w) biased at 0.1 V.  The tracking law (R8) wants
-* idac * R_rppd flat: idac_r_rel_m40 and idac_r_rel_85 near 1, and idac's own slope near -170 ppm/K.
-* Prints idac_m40_ua, idac_27_ua, idac_85_ua, idac_r_rel_m40, idac_r_rel_85, idac_ppm_k (27 -> 85 C),
-* idac_r_ppm_k (idac*R, -40 -> 85 C).
+* dacbias: idac's temperature law at the corner's process
+* ----------------------------------------------------------------------------------------------
+* dacbias.sp: idac and idac x R_rppd at -40, 27, 85 C
+* ----------------------------------------------------------------------------------------------
+* Simulates the schematic ref and bias with MOS diodes as loads, one transient a temperature.
+* Prints idac_m40_ua, idac_27_ua, idac_85_ua, idac_r_rel_m40 and idac_r_rel_85 (idac x R_rppd
+* against 27 C), idac_ppm_k and idac_r_ppm_k.
+
 .param tr=10u
 Vdd vdd 0 PWL(0 0 {tr} {vdd})
 Xref vdd 0 pb pc ref

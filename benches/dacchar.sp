@@ -1,31 +1,12 @@
-* dacchar: static characterisation of the trim DAC (Chalbit)
-*
-* What it simulates: the schematic DAC (cells/dac.spice, transistors with junction areas and its
-* wire-load estimates), not extracted. idac comes from a bench current source of 0.25 uA (a stand-in
-* for the bias block's tracking current; it is an ideal sink in the bench, never in the macro).
-* tp and tn each feed a bench NMOS diode as the ring's tilt masters (four 2u/16u) that also takes
-* a 125 nA bench base current, as the ring's XC0/XC1 give, so tp and tn sit at the ring's
-* master-diode voltage. 0 V sources measure I(tp) and I(tn) (current out of the DAC).
-* The code pins are driven through 1 kohm; a DC sweep of a code variable 0..255 sets the eight pins
-* to 0 or vdd (bench behavioural sources before the 1 kohm, not part of the macro).
-*
-* Figures printed (DAC tilt I_dac(c) = I(tp) - I(tn) at code c, nA unless named otherwise):
-*   idac_c0_na, idac_bit0_na .. idac_bit7_na   the nine currents: code 0 and each bit alone (code 2^k)
-*   idac_c255_na                               code 255
-*   lsb_na            LSB = (I_dac(255) - I_dac(0))/255
-*   dnl_63_64_lsb, dnl_127_128_lsb, dnl_191_192_lsb
-*                     DNL at the three major carries: (I_dac(c+1) - I_dac(c))/LSB - 1
-*   step_max_na, step_max_lsb
-*                     the largest actual code step among those three carries, DNL included
-*   leak_pa, leak_lsb off-switch leakage: the larger of |I(tp)| at code 0 and |I(tn)| at code 255
-*                     (every switch on that side off), in pA and as a fraction of the LSB
-*                     (the architecture's budget is <= 1/500 LSB at the fast corner)
-*   sum_var_pct       equal-side check: (max - min)/mean of I(tp) + I(tn) over all 256 codes, in %
-*   itot_na           mean of I(tp) + I(tn): the DAC's total current into the ring
-*   vtp_c0_v, vtn_c0_v, vtp_c255_v, vtn_c255_v  the stand-in diode voltages at codes 0 and 255
-* What it does not do: no mismatch unless run with samples; no transient (code changes, settling);
-* the real bias block and the real ring are not used (stand-ins above); the LSB's comparison with
-* the ring's sigma_noise is made elsewhere, once the ring's noise is known.
+* dacchar: static characterisation of the trim DAC
+* ----------------------------------------------------------------------------------------------
+* dacchar.sp: DAC currents over all 256 codes
+* ----------------------------------------------------------------------------------------------
+* Simulates the schematic DAC alone: a bench sink of 0.25 uA stands in for idac, and NMOS diodes
+* with 125 nA of base current stand in for the ring's tilt masters. Prints, in nA unless named,
+* idac_c0_na, idac_bit0_na to idac_bit7_na, idac_c255_na, lsb_na, dnl_63_64_lsb,
+* dnl_127_128_lsb, dnl_191_192_lsb, step_max_na, step_max_lsb, leak_pa, leak_lsb, sum_var_pct,
+* itot_na and the diode voltages vtp_c0_v, vtn_c0_v, vtp_c255_v, vtn_c255_v.
 
 .param iidac = 0.25u
 

@@ -1,24 +1,11 @@
 * decide: decision time of the ring at one trim LSB from balance
-*
-* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads, not extracted), wired as in the macro; one corner, one
-* mismatch draw (the run's seed). The bench clock drives clkgen through 1 kohm with 1 ns edges and
-* the code pins are driven through 1 kohm. I_x is a bench current source into tp (same sign as the
-* DAC's tp), never part of the macro.
-
-* Figure printed (definition of decide.t_decide_ns): bisection on I_x (benches/bisect_ix.ng), DAC at code 128, to within
-* LSB/64 finds the balance current; LSB = (I_dac(255) - I_dac(0))/255 with I_dac = I(tp) - I(tn)
-* measured through 0 V sources at the DAC's outputs; with I_x at balance + 1 LSB and at balance
-* - 1 LSB, the time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2 and staying there to the
-* end of the 500 ns release (benches/decide_measure.ng); the larger of the two:
-*   t_decide_ns   (1000 when either run is undecided at the end of the release)
-* Also printed, not locked: lsb_na, idac128_na (the DAC's own tilt at code 128), ibal_na (I_x at
-* balance), bal_code (nominal balance code 128 + ibal/LSB, R1: within +/-2 of 127.5 at tt),
-* t_plus_ns and t_minus_ns, and r3_dv_mv: the largest |v(n0) - v(n4)| in the first 5 ns after rel
-* crosses vdd/2, at balance (R3: the DAC's charge kick on stage 0; n0 and n4 are both even nodes
-* and fall together in a balanced ring).
-* What it does not do: no mismatch sweep of its own (run with --samples); no noise (noise is an
-* estimate from .noise elsewhere); the ring and latch are simulated from their extraction when their layouts exist.
+* ----------------------------------------------------------------------------------------------
+* decide.sp: release to a valid latch input, balance +-1 LSB
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
+* draw; I_x is a bench current into tp. Prints t_decide_ns, and also iref_op_ua, lsb_na,
+* idac128_na, bisection_steps, ibal_na, bal_code, t_plus_ns, t_minus_ns and r3_dv_mv (the
+* largest |v(n0) - v(n4)| in the first 5 ns at balance).
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating

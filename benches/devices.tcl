@@ -2,16 +2,8 @@
 # devices.tcl: a cell's schematic device names in its simulated netlist
 # ----------------------------------------------------------------------------------------------
 # Usage: tclsh devices.tcl NETLIST CELL SCHEMATIC OUT NAME ...
-# Writes OUT, an ngspice script of lines "set dev_NAME = INSTANCE", so that a bench can reach a
-# device of an extracted cell, whose instances Magic numbers anew, as @n.xring.{$dev_xns0}....
-# A device is known by its model, gate, bulk, the pair of its other two nets, W and L. A device of
-# m=N may stand in the netlist as N instances of m=1 (an extraction draws each unit): dev_NAME is
-# then the list ( INSTANCE ... ), and a bench plants or probes every unit alike. OUT also holds
-# every unit of the names given, in their order, as devunits, and each unit's name number as
-# devowner. A device drawn as parallel fingers (no instance of its W, instances of its nets and
-# L whose widths add up to W times m) maps to those fingers in the same way. A name that finds no
-# device, or devices of another total m or width, in either netlist is an error, and OUT is not
-# written.
+# Magic numbers an extracted cell's instances anew, so a device is found by its model, nets, W and
+# L; a device of m=N, or drawn as fingers, maps to the list of its units.
 
 proc fail {message} {
     puts stderr "devices: $message"

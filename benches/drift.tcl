@@ -3,9 +3,6 @@
 # drift.tcl: trimmed residuals at -40 and 85 C in noise units
 # ----------------------------------------------------------------------------------------------
 # Usage: tclsh benches/drift.tcl DRIFTDIR NOISEDIR
-# DRIFTDIR holds the drift bench's folders (CORNER for the nominal part, CORNER_sample_N for
-# draws), NOISEDIR the noise bench's folders (CORNER..., one a temperature), each with run.log.
-# Exits 2 on a missing, garbled or incomplete input.
 
 namespace eval drift {
     variable ends {m40 85}

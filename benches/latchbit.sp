@@ -1,9 +1,9 @@
 * latchbit: the latch's bit delay from the evaluation edge
-*
-* Simulates the latch alone (extracted from its layout in signoff/latch.toml), three 1 us cycles.
-* Prints t_valid_ns, clkb rising through vdd/2 to bit within 10 % of its new rail, the larger of a
-* fall (cycle 2) and a rise (cycle 3), 1000 when bit does not hold there to the end of its cycle;
-* also bitok (1 when it does) and iavg_na, the latch's mean supply current over cycles 2 and 3.
+* ----------------------------------------------------------------------------------------------
+* latchbit.sp: latch alone, three 1 us cycles
+* ----------------------------------------------------------------------------------------------
+* Simulates the latch extracted from its layout (signoff/latch.toml). Prints t_fall_ns, t_rise_ns,
+* bitok, iavg_na and t_valid_ns (1000 when bit does not hold its rail to the end of its cycle).
 
 VDD  vdd  0 {vdd}
 VSS  vss  0 0

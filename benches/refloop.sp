@@ -1,21 +1,12 @@
-* refloop bench (figure refloop.gain_margin_db, R5, R9): the self-biased loops of ref and bias at their
-* What it simulates: the schematic blocks ref and bias (transistors with junction areas and
-* estimated wire loads, not extracted); their next stages are bench stand-ins (MOS diodes).
-* operating point.  ref has one (the beta multiplier) and, inside it, a local loop through its NMOS
-* cascodes' gate (vc -> Mc2 -> pc -> PMOS mirror -> vc); bias has none (its NMOS gates and CTAT follower
-* are driven from the reference, see cells/bias.spice), so the figure is the smaller of ref's two margins.
-* Method: double injection (Middlebrook) at each loop's break point, one AC analysis a loop:
-*   beta-multiplier loop: the 0 V source Vbrk in ref between the M1 diode node x = vn and the K-pair's
-*   gate y = vng; cascode loop: the 0 V source Vcas in ref between x = vc and Mc2's gate y = vcg.
-*   copy A, voltage injection in the break source: Rv = v(x)/v(y)
-*   copy B, current injection into x:  i_y = current from x into y, i_x = 1 - i_y, Ri = i_x/i_y
-*   loop gain L = (Rv*Ri + 1)/(2 + Ri - Rv)  (exact for any load at the break, no L or C needed)
-* ref_margin_db (beta multiplier) and cas_margin_db (cascode loop) = -20*log10(max |L|) from 1 Hz to
-* 10 GHz; gain_margin_db = the smaller.  Also prints the loop gains at 1 Hz and their largest values,
-* the K-pair's I_D/I_spec (ic_m1, from gm/I_D of M1 against a bench replica of M1 at I_D/1000 and the
-* EKV law gm*n*U_T/I_D = 2/(1+sqrt(1+4 IC))), the reference current at the operating point (iref_ua,
-* R4: no figure below 0.5 uA), and in mV the pair's drain-source voltages (vds_m1_mv, vds_m2_mv, held
-* equal by the cascodes) and the headroom of the cascodes Mc2 (vds_mc2_mv) and M3c (vsd_m3c_mv).
+* refloop: loop gain of the reference's self-biased loops (figure refloop.gain_margin_db)
+* ----------------------------------------------------------------------------------------------
+* refloop.sp: double injection at each loop's break point
+* ----------------------------------------------------------------------------------------------
+* Simulates the schematic ref and bias with MOS diodes as loads, and a second copy of both for
+* the current injection. Prints gain_margin_db (the smaller of ref_margin_db and cas_margin_db),
+* the loop gains at 1 Hz and at their largest, iref_ua, gmid_m1, gmid_weak, ic_m1 and the
+* headroom vds_m1_mv, vds_m2_mv, vds_mc2_mv and vsd_m3c_mv.
+
 Vdd vdd 0 {vdd}
 Xref vdd 0 pb pc ref
 Xbias vdd 0 pb pc ibn ibp idac bias
@@ -59,6 +50,8 @@ let idrep = id1/1000
 alter Irep dc = $&idrep
 op
 let gmidwi = @n.xmrep.nsg13_lv_nmos[gm]/@n.xmrep.nsg13_lv_nmos[ids]
+* I_D/I_spec from gm/I_D against the replica in weak inversion, by the EKV law
+* gm*n*U_T/I_D = 2/(1 + sqrt(1 + 4 IC))
 let r = op1.gmid1/gmidwi
 let ic_m1 = ((2/r - 1)^2 - 1)/4
 let gmid_m1 = op1.gmid1
@@ -74,6 +67,7 @@ let rv = v(xref.vn)/v(xref.vng)
 let iy = -i(v.xref2.vbrk)
 let ix = 1 - iy
 let ri = ix/iy
+* Middlebrook's double injection, exact for any load at the break
 let lg = (rv*ri + 1)/(2 + ri - rv)
 let mag = abs(lg)
 let lg_max = vecmax(mag)

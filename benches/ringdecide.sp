@@ -1,14 +1,10 @@
 * ringdecide: decision time of the ring alone at one LSB from its balance
-*
-* Simulates the ring alone (extracted from its layout in signoff/ring.toml), qa and qb loaded by the
-* latch's schematic standing as in a release (clkb low). Bench current sources feed the ports as the
-* bias block (the corner's ibias) and the DAC at mid-code (63.75 LSB into each of tp and tn, half of
-* its 255 units) do; I_x into tp is the tilt.
-* Prints t_decide_ns: bisection on I_x (benches/bisect_ix.ng) to within LSB/64 finds the balance;
-* with I_x at balance + 1 LSB and at balance - 1 LSB, the time from rel crossing vdd/2 to
-* |v(qa) - v(qb)| >= vdd/2 and staying there to the end of the 500 ns release; the larger of the
-* two, 1000 when either is undecided. Also ibal_na, t_plus_ns and t_minus_ns. LSB is the corner's
-* parameter lsb (the DAC's LSB that `decide` prints at that corner).
+* ----------------------------------------------------------------------------------------------
+* ringdecide.sp: the extracted ring alone, the latch as its load
+* ----------------------------------------------------------------------------------------------
+* Simulates the ring extracted from its layout (signoff/ring.toml) with the schematic latch on qa
+* and qb. Bench currents feed ibn and ibp at the corner's ibias and tp and tn at 63.75 LSB each
+* (the DAC at mid-code). Prints ibal_na, t_plus_ns, t_minus_ns and t_decide_ns.
 
 .include cells/latch.spice
 

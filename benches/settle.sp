@@ -1,34 +1,12 @@
 * settle: mismatch samples trimmed to their own balance, released for 2 us (design review R2)
-*
-* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro; one corner, one
-* mismatch draw (the run's seed; run with --samples N for N draws). Code pins and the bench clock
-* through 1 kohm with 1 ns edges; the clock is high (release) from 20 ns for 2 us, so rel stays high
-* ~2 us. I_x is a bench current source into tp (same sign as the DAC's tp), never part of the macro.
-*
-* Also printed: iref_op_ua (the reference current at the operating point; below 0.5 uA the
-* bench gives no figure), settle_lsb_na, settle_bisection_steps.
-* Figures printed (each sample):
-*   settle_ibal_na, settle_bal_code: bisection on I_x (DAC at code 128) to within LSB/64 on the sign
-*     of v(qa) - v(qb) at 520 ns (rel high ~490 ns, the macro's release), as the decide bench does;
-*     LSB = (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters.
-*   With I_x at balance + 1 LSB and balance - 1 LSB, each released for 2 us (to 2020 ns):
-*   settle_t_plus_ns, settle_t_minus_ns: time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2
-*     and staying there to 2020 ns; 10000 when |v(qa) - v(qb)| < vdd/2 at 2020 ns (unsettled).
-*   settle_t_decide_ns: the larger of the two (the decision budget: 400 ns).
-*   settle_unsettled: how many of the two releases end unsettled (0, 1 or 2); the count of
-*     unsettled samples is the number of samples where this is not 0.
-*   settle_edges_plus, settle_edges_minus: crossings of vdd/2 by any of the eight ring nodes later
-*     than 300 ns after rel crosses vdd/2, up to 2020 ns (a circulating wave keeps toggling; a
-*     settled ring shows none); settle_edges: their sum.
-*   settle_edges_all_plus, settle_edges_all_minus: the same from rel crossing vdd/2 on (a ring that
-*     settles at once shows 4 at tt, the four nodes that fall to 0), and
-*     settle_t_last_edge_plus_ns, settle_t_last_edge_minus_ns: the last such crossing, from rel.
-*   settle_end_dv_plus_mv, settle_end_dv_minus_mv: v(qa) - v(qb) at 2020 ns.
-* The figures of each 2 us release are computed by benches/release_measure.ng (an ngspice command
-* script; known-answer tests in tests/release.test).
-* What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
-* elsewhere), no extraction; the count over samples is read from the runs' figures, not printed.
+* ----------------------------------------------------------------------------------------------
+* settle.sp: one draw at its balance +-1 LSB, 2 us releases
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
+* draw; I_x is a bench current into tp. Prints iref_op_ua, settle_lsb_na, settle_bisection_steps,
+* settle_ibal_na, settle_bal_code and, from benches/release_measure.ng, settle_t_plus_ns,
+* settle_t_minus_ns, settle_t_decide_ns, settle_unsettled, the edge counts settle_edges*, the
+* last edges settle_t_last_edge_*_ns and settle_end_dv_*_mv.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
@@ -174,7 +152,7 @@ if ok eq 1
 end
 
 * ---- balance + 1 LSB and balance - 1 LSB, each released for 2 us ----
-* the figures of each release come from benches/release_measure.ng (its header defines them)
+* the figures of each release come from benches/release_measure.ng
 let m_tworst = 0
 let sgn = 1
 let pass = 0

@@ -1,14 +1,11 @@
 * startdead: reference start-up from the dead state (figure startdead.t90_us)
-*
-* Simulates the schematic macro (ref, bias, dac, ring, latch, clkgen: transistors with junction
-* areas and estimated wire loads; the ring and latch extracted from their layouts) with the clock held low (benches/
-* startup_circuit.cir). The supply is up at {vdd}; the operating point is found with the loop held
-* at zero current by .ic (every mirror and cascode gate of ref and bias at its off rail, the idac
-* line at vdd; the start-up leg is left free), and the transient lets go at t = 0; the record ends
-* at 100 us.
-* Prints leg_dead_ua, the start-up leg's current into pc as the hold is let go (the leg must act
-* at every corner), and, by benches/t90_measure.ng, the end values, the last 90 % crossings and
-* t90_us: the latest of them from the release, or 1000 when one is dead.
+* ----------------------------------------------------------------------------------------------
+* startdead.sp: the loop held at zero current, then let go
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro with the clock held low (benches/startup_circuit.cir): ring and latch
+* extracted, the other blocks schematic. The supply is up; .ic holds every mirror and cascode
+* gate of ref and bias at its off rail and the idac line at vdd, and the transient lets go at
+* t = 0. Prints leg_dead_ua and, from benches/t90_measure.ng, the end values, crossings and t90_us.
 
 Vdd vdd 0 {vdd}
 .include benches/startup_circuit.cir

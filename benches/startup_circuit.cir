@@ -1,11 +1,9 @@
 * ------------------------------------------------------------------------------------------------
 * startup_circuit.cir: the macro around 0 V ammeters, clock held low
 * ------------------------------------------------------------------------------------------------
-* Included by benches/startup.sp and benches/startdead.sp, which define vdd's source. The six
-* blocks are wired as in cells/chalbit.spice, with its wire loads, and with 0 V ammeters on the
-* bias outputs: Vibn (bias into the ring's NMOS master diode), Vibp (ring's PMOS master diode into
-* bias) and Vidac (DAC master into bias). The clock pin and the code pins (code 128) are driven
-* through 1 kohm; the clock stays low, so the ring is held in reset as at power-up.
+* Included by benches/bias.sp, startup.sp and startdead.sp, which define vdd's source. Vibn, Vibp
+* and Vidac measure the bias outputs; code 128 and the clock are driven through 1 kohm, and the
+* clock stays low, so the ring is held in reset as at power-up.
 
 Xref  vdd 0 pb pc ref
 Xbias vdd 0 pb pc ibn ibp idac bias

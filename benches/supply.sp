@@ -1,18 +1,11 @@
 * supply: average supply current of the whole Chalbit macro at 1 M releases per second
-*
-* Simulates: cells/chalbit.spice (every block as schematic transistors with junction areas and
-* estimated wire loads; the ring and latch extracted from their layouts) at the corner. The reference is started by the operating
-* point (its start-up leg acts at DC); the reference current there is printed, and no figure is
-* given when it is below 0.5 uA.
-* Prints:
-*   flip_code   the flip code c: the highest code deciding 0, by a binary search of single
-*               releases on the code pins (bit read 400 ns after clk falls).
-*   iavg_code0_ua, iavg_codec_ua, iavg_codec1_ua, iavg_code255_ua: the mean supply current over
-*               10 cycles at 1 MHz after 1 us of start-up, at codes 0, c, c+1 and 255 (design review
-*               R12: at balance the ring decides slowest, with all its stages conducting).
-*   iavg_ua     figure supply.iavg_ua: the largest of those four (benches/supply_measure.ng).
-* Clock and code pins are driven through 1 kohm with 1 ns edges; the output drives 5 fF.
-* Not simulated: transient noise; c is the noise-free flip code of this draw.
+* ----------------------------------------------------------------------------------------------
+* supply.sp: flip code, then the mean current at four codes
+* ----------------------------------------------------------------------------------------------
+* Simulates cells/chalbit.spice (ring and latch extracted, the other blocks schematic); clock and
+* code pins through 1 kohm, bit into 5 fF. Prints iref_op_ua, flip_code and, from
+* benches/supply_measure.ng, iavg_code0_ua, iavg_codec_ua, iavg_codec1_ua, iavg_code255_ua and
+* iavg_ua, the largest.
 
 .param code=0
 .func bit_of(c, k) {floor(c / 2**k) - 2 * floor(c / 2**(k + 1))}

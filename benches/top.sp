@@ -1,18 +1,10 @@
 * top: the whole Chalbit macro on transistors, from the supply ramp
-*
-* Simulates: cells/chalbit.spice (ref, bias, dac, ring, latch, clkgen as transistors; schematic with
-* junction areas and estimated wire loads; the ring and latch extracted from their layouts) at the corner's process, supply and
-* temperature, one mismatch draw where the run has one.
-* Prints:
-*   good_cycles  figure top.good_cycles: vdd ramps 0 -> {vdd} in 10 us from t = 0; after 30 us, 16
-*                release cycles at 1 MHz (clk high 500 ns = release) with the code pins alternating
-*                0 and 255 each cycle (code 0 first); a cycle is good when `bit`, read 400 ns after
-*                clk falls, is within 10 % of a rail and is 0 for code 0 and 1 for code 255.
-*   iavg16_ua    mean supply current over the 16 cycles (information for the demo; the locked
-*                supply figure is the supply bench's).
-* Each release is also printed as a line of text (benches/top_measure.ng computes the figures). Clock and code pins are driven through 1 kohm with
-* 1 ns edges; the macro's output drives a 5 fF load (the conditioner's input, estimated).
-* Not simulated: transient noise (ngspice's devices are silent in transient).
+* ----------------------------------------------------------------------------------------------
+* top.sp: 16 releases at 1 MHz, codes 0 and 255 in turn
+* ----------------------------------------------------------------------------------------------
+* Simulates cells/chalbit.spice (ring and latch extracted, the other blocks schematic) from a
+* 10 us supply ramp; clock and code pins through 1 kohm, bit into 5 fF. benches/top_measure.ng
+* prints a line a release, good_cycles and iavg16_ua.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating

@@ -1,50 +1,13 @@
 * tracking: the balance code of a part with a planted offset at -40, 27 and 85 C (design review R8)
-*
-* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro, in ONE ngspice
-* process at the corner's process and supply; one mismatch draw (the run's seed; none at a plain
-* corner run). Code pins and the bench clock through 1 kohm with 1 ns edges (release from 20 ns for
-* 500 ns, as the decide bench). I_x is a bench current source into tp (same sign as the DAC's tp),
-* never part of the macro. The temperature is changed by `reset` then `set temp` (the netlist's own
-* .temp line comes back at a reset, so the order matters); the planted offset is put back after each
-* reset.
-* The planted offset: a bench-side V_T offset (delvto, like a source in series with the gate) on
-* stage 3's NMOS starver XNS3, or, with the parameter plant_xpi3 = 1, on stage 3's PMOS switch
-* XPI3 (the trip-point device). It is sized in the run itself: at 27 C the balance current is found
-* (bisection to LSB/16) at delvto = +dcal and -dcal; slope = the shift of I_bal per volt of delvto;
-* the planted offset is dvt = nsig * sigma_mm / |slope|, then +dvt ("pos") and -dvt ("neg").
-* sigma_mm is the parameter sigma_mm_na below (the balance current's mismatch sigma, 10.8 nA over the drift run's 20 draws at tt;
-* `--at sigma_mm_na=N` sets another), read through a bench source; nsig and dcal are set on the
-* first lines of the control block.
-*
-* At each temperature (27, -40, 85 C): the reference current at the operating point (no figure
-* below 0.5 uA); LSB = (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters, at
-* that temperature (DC, ring held in reset); for each sign, a bisection on I_x (DAC at code 128) to
-* within LSB/64 on the sign of v(qa) - v(qb) at 520 ns (rel high ~490 ns); balance code
-* b = 128 + I_bal/LSB (a continuous code). At 27 C the bracket is the calibration's prediction
-* +-8 LSB; at -40 and 85 C it is the 27 C balance code +-8 codes (in that temperature's LSB); a
-* bracket that does not hold is widened to +-256 nA once (counted in tracking_widened), and a run
-* whose bracket still does not hold prints no figure.
-*
-* Figures printed:
-*   plant_xpi3 (0: XNS3, 1: XPI3), sigma_mm_na, tracking_slope_na_mv (I_bal shift per mV of the
-*   planted delvto, at 27 C),
-*   tracking_dvt_mv (the planted delvto), tracking_planted_sigma (half the 27 C balance-current
-*   difference between the two signs, over sigma_mm: ~nsig), iref_op_ua_27/_m40/_85,
-*   lsb_na_27/_m40/_85,
-*   bal_code_27_pos, bal_code_m40_pos, bal_code_85_pos, and the same with _neg;
-*   drift_m40_pos_lsb = bal_code_m40_pos - bal_code_27_pos, drift_85_pos_lsb, drift_m40_neg_lsb,
-*   drift_85_neg_lsb (codes, i.e. LSB); drift_worst_lsb: the largest |drift| of the four (the
-*   budget for parts up to 3 sigma_mm: 0.8 LSB);
-*   drift_common_m40_lsb, drift_common_85_lsb = (pos + neg)/2: the part of the drift that both
-*   signs share (the unplanted ring's own drift and terms even in the offset);
-*   drift_offset_m40_lsb, drift_offset_85_lsb = (pos - neg)/2: the part that follows the offset,
-*   set by the DAC's temperature law (the PTAT:CTAT mix);
-*   tracking_error_m40_pct, tracking_error_85_pct = drift_offset / ((b27_pos - b27_neg)/2) * 100:
-*   how much the offset, counted in codes, grows (> 0) or shrinks (< 0) from 27 C to that end.
-*   tracking_bisections and tracking_transients: the work done.
-* What it does not do: one device's offset at a time (XNS3 or XPI3; other devices follow other laws),
-* no noise, no extraction; it finds no mix, it only measures the one in cells/bias.spice.
+* ----------------------------------------------------------------------------------------------
+* tracking.sp: a planted offset of nsig sigma_mm, three temperatures
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro's blocks (ring and latch extracted, the others schematic) in one ngspice
+* process at the corner's process and supply. A delvto on XNS3 (XPI3 with plant_xpi3 = 1) is
+* sized at 27 C to move the balance by nsig sigma_mm, both signs. Prints the slope and the plant,
+* iref_op_ua_*, lsb_na_*, bal_code_* of both signs at 27, -40 and 85 C, the drifts drift_*_lsb,
+* drift_common_*_lsb, drift_offset_*_lsb, tracking_error_*_pct and drift_worst_lsb, and the work
+* done.
 
 * the balance current's mismatch sigma, nA; the planted device: 0 = XNS3, 1 = XPI3
 .param sigma_mm_na = 10.8
@@ -175,6 +138,7 @@ while j lt 8
   let tc = jt[j]
   let sg = js[j]
 * ---- a new temperature: reset, set temp, reference check, LSB at this temperature ----
+* reset must come before set temp: it brings back the netlist's own .temp line.
   if tc ne tcur
     reset
     set temp = $&tc

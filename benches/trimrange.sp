@@ -1,22 +1,10 @@
 * trimrange: does the trim reach both decisions? (figure trimrange.flipped, design review R1, R16)
-*
-* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro, at the corner and
-* the run's mismatch draw (the locked row runs a fixed-seed 40-run set at slow and fast). The bench
-* clock drives clkgen through 1 kohm with 1 ns edges; the code pins are driven through 1 kohm.
-* One release at code 0 and one at code 255, each from the operating point (the reference's
-* start-up leg acts at DC; the reference current there is printed, and no figure below 0.5 uA).
-*
-* Figures printed:
-*   flipped   1 when the decision at code 0 differs from the decision at code 255 and both
-*             end-of-release differentials |v(qa) - v(qb)| are at least vdd/2 (an undecided ring is
-*             no decision, R16), else 0. "End of release": 505 ns after the clock rises, before rel
-*             falls (rel falls >= 5 ns after the clock).
-*   dq0_mv, dq255_mv   v(qa) - v(qb) at the end of the release at code 0 and code 255, in mV (signed:
-*             positive = decides 1), so that mismatch samples differ.
-* The figures come from benches/trimrange_measure.ng.
-* What it does not do: no noise (a sample released at its own balance is undecided here, and reads 0);
-* no balance code (decide prints the nominal one; the balance bench gives it per sample).
+* ----------------------------------------------------------------------------------------------
+* trimrange.sp: one release at code 0, one at code 255
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
+* draw, each release from the operating point. Prints iref_op_ua (no figure below 0.5 uA) and,
+* from benches/trimrange_measure.ng, dq0_mv, dq255_mv and flipped.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating

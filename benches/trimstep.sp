@@ -1,34 +1,15 @@
 * trimstep: the trim DAC's largest actual code step against the ring's noise current, at 27 C
-*
-* A case from a second review of the plan: LSB <= sigma_noise/5 with DNL +1/2 LSB at the 127/128
-* carry makes a step of 1.5 LSB, and a part balanced in its middle then reads 56 % ones. The project
-* holds the largest actual step at the three major carries, DNL included, to at most sigma_noise/4.5
-* at 27 C at every process corner (half a step then gives at most Phi(1/9) = 54.4 %).
-*
-* What it simulates: the same circuit as the noise bench (schematic ref, bias, dac, ring and latch,
-* transistors with junction areas and estimated wire loads, not extracted; rel held high and clkb
-* low by bench sources through 1 kohm; I_x a bench current source into tp), nominal (no
-* mismatch unless run with samples), at the corner's process and supply but at 27 C whatever the corner's temperature (the
-* configuration's row runs it with at = {temp = 27}).
-*   sigma_27_na     the noise current at the metastable point, AN ESTIMATE from .noise, as the
-*                   noise bench's sigma_i_na: the pi mode held at its metastable point
-*                   (benches/meta_hold.ng), output noise of the pi-mode sum S over the mode's band
-*                   (benches/meta_band.ng) over the DC gain from I_x to S
-*   lsb_na          (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters, each
-*                   code an operating point with the pins at that code
-*   step_63_na, step_127_na, step_191_na   I_dac(c+1) - I_dac(c) at the three major carries
-*   step_max_na     the largest |step| of the three (a reversed step counts by its size)
-*   dnl_63_lsb, dnl_127_lsb, dnl_191_lsb, dnl_worst_lsb   step/LSB - 1 at each carry, and the
-*                   largest |DNL| (a project row holds it over 20 mismatch draws at tt)
-*   step_over_sigma figure trimstep.step_over_sigma: step_max_na / sigma_27_na (a project row
-*                   holds it to at most 1/4.5 = 0.2222 at every corner)
-* The figures after the DAC currents come from benches/trimstep_measure.ng.
-* The operating point is checked as in the noise bench (reference current >= 0.5 uA, hold current
-* near zero, the eight nodes together within 25 mV, positive DC gain); no figure otherwise. The hold
-* stays on while the codes are stepped, so every code's operating point is the held ring's. The
-* steps at codes other than the three carries are not measured here (dacchar sweeps all 256 codes).
+* ----------------------------------------------------------------------------------------------
+* trimstep.sp: the DAC's carry steps at the held metastable point
+* ----------------------------------------------------------------------------------------------
+* Simulates the noise bench's circuit (benches/meta_circuit.cir: ring and latch extracted, ref,
+* bias and DAC schematic) held at its metastable point, at the corner's process and supply and at
+* 27 C (the rows set temp). Prints iref_op_ua, vm_spread_mv, sigma_27_na (an estimate from
+* .noise, as the noise bench's sigma_i_na) and, from benches/trimstep_measure.ng, lsb_na,
+* step_63_na, step_127_na, step_191_na, step_max_na, dnl_63_lsb, dnl_127_lsb, dnl_191_lsb,
+* dnl_worst_lsb and step_over_sigma.
 
-* the circuit: ref, bias, dac, ring and latch at the metastable point (see the file's header)
+* circuit at the metastable point
 .include benches/meta_circuit.cir
 
 .control
@@ -102,6 +83,7 @@ end
 echo "sigma_27_na = $&sigma_27_na"
 
 * ---- the DAC's currents at the eight codes (operating points) ----
+* The hold stays on while the codes are stepped, so every code's operating point is the held ring's.
 let k = 0
 while k lt 8
   let cc = codes[k]

@@ -1,42 +1,13 @@
-* wave: a part trimmed to balance whose two ring halves lean to opposite states (travelling waves, R2)
-*
-* What it simulates: the schematic blocks ref, bias, dac, ring, latch and clkgen (transistors with
-* junction areas and estimated wire loads; the ring and latch extracted from their layouts), wired as in the macro; one corner, one
-* mismatch draw (the run's seed). Code pins and the bench clock through 1 kohm with 1 ns edges; the
-* clock is high (release) from 20 ns for 2 us, so rel stays high ~2 us. I_x is a bench current
-* source into tp (same sign as the DAC's tp), never part of the macro.
-* The planted case: bench-side V_T offsets (delvto, like a source in series with each gate) on the
-* eight NMOS starvers, dvw each way, signs chosen so that stages 0-3 lean to the state "1" (even
-* nodes low, qa high) and stages 4-7 to the state "0":
-*   an even stage leans to "1" with a stronger pull-down (delvto < 0), an odd stage with a weaker
-*   one (delvto > 0); stages 0..7 get -dvw +dvw -dvw +dvw +dvw -dvw +dvw -dvw.
-*   The pi-mode sum sum_k (-1)^k delvto_k is zero: the net tilt is near zero (left for the
-*   bisection), while the pattern drives the mode with one domain wall between nodes 3|4 and one
-*   between 7|0: two edges, the ring's oscillating mode.
-*
-* Also printed: wave_dvw_mv (the planted offset), iref_op_ua (the reference current at the operating point; below 0.5 uA the
-* bench gives no figure), wave_lsb_na, wave_bisection_steps.
-* Figures printed:
-*   wave_ibal_na, wave_bal_code: bisection on I_x (DAC at code 128) to within LSB/64 on the sign of
-*     v(qa) - v(qb) at 520 ns (rel high ~490 ns, the macro's release), as the decide bench does;
-*     LSB = (I_dac(255) - I_dac(0))/255, I_dac = I(tp) - I(tn) through 0 V ammeters.
-*   With I_x at balance + 1 LSB and balance - 1 LSB, each released for 2 us (to 2020 ns):
-*   wave_t_plus_ns, wave_t_minus_ns: time from rel crossing vdd/2 to |v(qa) - v(qb)| >= vdd/2 and
-*     staying there to 2020 ns; 10000 when |v(qa) - v(qb)| < vdd/2 at 2020 ns (unsettled).
-*   wave_t_decide_ns: the larger of the two.
-*   wave_edges_plus, wave_edges_minus: crossings of vdd/2 by any of the eight ring nodes later than
-*     300 ns after rel crosses vdd/2, up to 2020 ns (a circulating wave keeps toggling; a settled
-*     ring shows none); wave_edges: their sum.
-*   wave_edges_all_plus, wave_edges_all_minus: the same from rel crossing vdd/2 on (a ring that
-*     settles at once shows 4 at tt, the four nodes that fall to 0; more where the common-mode fall
-*     crosses vdd/2), and wave_t_last_edge_plus_ns, wave_t_last_edge_minus_ns: the last such
-*     crossing, from rel: how long a wave lived before it died.
-*   wave_end_dv_plus_mv, wave_end_dv_minus_mv: v(qa) - v(qb) at 2020 ns.
-* The figures of each 2 us release are computed by benches/release_measure.ng (an ngspice command
-* script; known-answer tests in tests/release.test).
-* What it does not do: no noise (a noiseless transient; noise is an estimate from .noise
-* elsewhere), one planted pattern and size (dvw below: 5 mV, ~5 sigma_VT of a 4u x 4u starver),
-* no extraction.
+* wave: a part trimmed to balance whose two ring halves lean to opposite states (design review R2)
+* ----------------------------------------------------------------------------------------------
+* wave.sp: split starver offset, 2 us releases at balance +-1 LSB
+* ----------------------------------------------------------------------------------------------
+* Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
+* draw, with bench delvto offsets of dvw on the eight starvers, signs - + - + + - + - by stage:
+* stages 0-3 lean to "1", 4-7 to "0", and the pi mode sees none. Prints wave_dvw_mv,
+* iref_op_ua, wave_lsb_na, wave_bisection_steps, wave_ibal_na, wave_bal_code and, from
+* benches/release_measure.ng, wave_t_plus_ns, wave_t_minus_ns, wave_t_decide_ns, the edge counts
+* wave_edges*, the last edges wave_t_last_edge_*_ns and wave_end_dv_*_mv.
 
 * Every operating point of the drawn ring converges with this shunt (10 pA per volt on every
 * node, alike on every ring node); without it one at ss, -40 C fell back to a transient operating
@@ -198,7 +169,7 @@ if ok eq 1
 end
 
 * ---- balance + 1 LSB and balance - 1 LSB, each released for 2 us ----
-* the figures of each release come from benches/release_measure.ng (its header defines them)
+* the figures of each release come from benches/release_measure.ng
 let m_tworst = 0
 let sgn = 1
 let pass = 0
