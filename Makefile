@@ -1,12 +1,6 @@
-# Chalbit: trimmed bistable-ring entropy source on IHP SG13G2.
-#   make demo    the whole macro at typical: 16 releases, bits and supply current
-#   make check   what CI runs: build, the measurement scripts' tests, then `signoff run` on
-#                every configuration in signoff/ (only SIGNOFF PASS is signed off)
-# Longer runs whose results are recorded under doc/runs/ (failures too):
-#   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
-#   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
-#   make crossings each block's shortest benches at the six crossings of the ranges
-#   make attribution, drift, settle, trimstep   the runs of doc/runs/ of the same names
+# ----------------------------------------------------------------------------------------------
+# Makefile: Chalbit layouts, tests, sign-off and recorded runs
+# ----------------------------------------------------------------------------------------------
 
 PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
@@ -22,10 +16,10 @@ LAYOUTS    := latch ring
 
 all: build
 
-# The blocks are hand-written SPICE read as they are; the drawn blocks are written to build/gds/.
+# drawn blocks to build/gds/
 build: layout measure
 
-# One Magic script a drawn block; each run starts from an empty folder, so no stale cell is read.
+# Each Magic run starts from an empty folder, so that no stale cell is read.
 layout:
 	@for cell in $(LAYOUTS); do \
 	  rm -rf build/layout/$$cell build/gds/$$cell.gds; \
@@ -39,11 +33,11 @@ layout:
 	  $(PYTHON_EXE) layout/extblock.py build/gds/$$cell.gds || exit 1; \
 	done
 
-# Substrate-tie distance (LU.b) and wide-metal spaces of each drawn block, printed.
+# LU.b and wide-metal spaces
 measure: layout
 	@for cell in $(LAYOUTS); do tclsh layout/measure.tcl build/gds/$$cell.gds $$cell || exit 1; done
 
-# The committed pictures of the layouts (doc/layout_CELL.png), made again after a change.
+# committed layout pictures
 layout-png: layout
 	@for cell in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds $$cell doc/layout_$$cell.png; \
@@ -60,13 +54,12 @@ signoff:
 
 check: build test signoff
 
-# demo: the summary line, then each release's bit from the run's log
+# 16 releases at tt
 demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
 	@grep -E '^(release [0-9]+:|good_cycles|iavg16_ua)' build/signoff/chalbit.sim.top/spec/top/tt/run.log
 
-# rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.tcl; the
-# record is doc/runs/rho_tt.md (updated by hand from the printed figures).
+# rho at tt; record doc/runs/rho_tt.md
 rho:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast -j 3 | tee build/noise.log
@@ -74,20 +67,18 @@ rho:
 	tclsh benches/rho.tcl --balance build/signoff/chalbit.sim.balance/spec/balance \
 	  --noise build/signoff/chalbit.sim.noise/spec/noise --corner tt --samples 20 | tee build/rho_tt.log
 
+# planted offset at tt; record doc/runs/tracking_tt.md
 tracking:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
 
-# single-device plants of the four mismatch terms at -40, 27 and 85 C, tt and slow, three
-# processes a corner; record: doc/runs/attribution.md
+# single-device plants, three processes a corner; record doc/runs/attribution.md
 attribution:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner $(ATTRIBUTION_CORNERS) --at part=1,2,3 -j $(JOBS) | tee build/attribution_sim.log
 	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
 
-# one draw's balance code at 27, -40 and 85 C: 20 draws at tt, seeds 1-8 at slow and fast (their
-# process and supply), the nominal part at each, and the noise at each corner and temperature;
-# record: doc/runs/drift.md
+# a single 27 C trim over mismatch draws; record doc/runs/drift.md
 DRIFT := build/drift
 drift:
 	rm -rf $(DRIFT) && mkdir -p $(DRIFT)/drift
@@ -101,17 +92,17 @@ drift:
 	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
 	tclsh benches/drift.tcl $(DRIFT)/drift $(DRIFT)/noise | tee $(DRIFT)/drift.log
 
-# mismatch samples at their own balance +-1 LSB, released for 2 us; record: doc/runs/settle.md
+# draws at their own balance +-1 LSB; record doc/runs/settle.md
 settle:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml settle --corner tt,slow --samples 10 -j $(JOBS) | tee build/settle.log
 
-# the DAC's carry steps over 20 draws at tt against the noise; record: doc/runs/trimstep_tt.md
+# carry steps over 20 draws at tt; record doc/runs/trimstep_tt.md
 trimstep:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml trimstep --corner tt --samples 20 -j $(JOBS) | tee build/trimstep_tt.log
 
-# crossings: the record is doc/runs/crossings.md (updated by hand from build/crossings.log)
+# the six crossings; record doc/runs/crossings.md
 crossings:
 	mkdir -p build
 	$(SIGNOFF) run signoff/crossings/chalbit_crossings.toml --only spec -j 2 > build/crossings.log 2>&1; \

@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------------------------
 # extblock.py: EXTBlock over the rppd resistors of a GDS
 # ----------------------------------------------------------------------------------------------
-# Magic writes the kit's rppd cells without EXTBlock (111/0), so that LVS finds no resistor. The
-# layer is added over each rppd cell's pSD, which the kit's own PCell draws alike. KLayout reads and
-# writes GDS only from Python (the kit's $PYTHON_EXE).
+# Python, not Tcl: KLayout's GDS reader and writer are a Python module (the kit's $PYTHON_EXE).
+# Magic writes rppd without EXTBlock (111/0), so LVS finds no resistor: the layer goes over pSD.
 # Usage: extblock.py GDS
 
 import sys

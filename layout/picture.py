@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # picture.py: PNG of a drawn block for the documents
 # ----------------------------------------------------------------------------------------------
-# KLayout's view renders only from Python (run with the kit's $PYTHON_EXE, which has klayout).
+# Python, not Tcl: KLayout's layout view renders only from its Python module ($PYTHON_EXE).
 # Usage: picture.py GDS CELL PNG
 
 import os

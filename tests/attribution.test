@@ -1,17 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # attribution.test: group shares of benches/attribution.tcl
 # ----------------------------------------------------------------------------------------------
-# attribution_known: two plants in two part logs. LSB 2.0, 2.5, 1.6 nA at 27, -40, 85 C.
-#   xa (4 instances, group ga): delvto a = 3, 5, 2.4 nA (even part 0.5 at 27 and -40 C);
-#     w a = -1, -1.25, -2 nA. xb (1 for delvto, 9 for w, group gb): delvto a = 4, 5, 4 nA;
-#     w a = 0.2, 0.5, 0.16 nA. Offsets: ga sqrt(6^2 + 2^2) = 6.3246, gb sqrt(4^2 + 0.6^2) =
-#     4.0447, sigma_mm 7.5073 nA. Drift: ga 1.0 and 1.5 LSB, gb 0.3 and 0.5 LSB; totals 1.0440
-#     and 1.5811 LSB. Against draws of 1.0 and 2.0 LSB the cold end stands, the hot one does not.
-# attribution_swapped: the same results in one log, gb listed first: the same figures.
-# The rest must fail: a missing sign, a garbled number, a log that gave no figure, a line
-# printed twice, unplanted balances that differ between parts, results with no plant line, a
-# zero LSB, a missing log, no run folder, no folder, an ngspice error in a log, and a drift log
-# without a spread.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -34,6 +23,17 @@ proc run_script {args} {
 }
 
 # ---- known answers ---------------------------------------------------------------------------
+# attribution_known: two plants in two part logs. LSB 2.0, 2.5, 1.6 nA at 27, -40, 85 C.
+#   xa (4 instances, group ga): delvto a = 3, 5, 2.4 nA (even part 0.5 at 27 and -40 C);
+#     w a = -1, -1.25, -2 nA. xb (1 for delvto, 9 for w, group gb): delvto a = 4, 5, 4 nA;
+#     w a = 0.2, 0.5, 0.16 nA. Offsets: ga sqrt(6^2 + 2^2) = 6.3246, gb sqrt(4^2 + 0.6^2) =
+#     4.0447, sigma_mm 7.5073 nA. Drift: ga 1.0 and 1.5 LSB, gb 0.3 and 0.5 LSB; totals 1.0440
+#     and 1.5811 LSB. Against draws of 1.0 and 2.0 LSB the cold end stands, the hot one does not.
+# attribution_swapped: the same results in one log, gb listed first: the same figures.
+# The rest must fail: a missing sign, a garbled number, a log that gave no figure, a line
+# printed twice, unplanted balances that differ between parts, results with no plant line, a
+# zero LSB, a missing log, no run folder, no folder, an ngspice error in a log, and a drift log
+# without a spread.
 
 test attribution-1.1 {sigma_mm from two parts} -body {
     set text [attribution::report [attribution::read_dir [file join $cases attribution_known]]]

@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # decide.test: benches/decide_measure.ng on PWL stand-ins of rel, qa and qb
 # ------------------------------------------------------------------------------------------------
-# The deck declares the script's outputs as benches/decide.sp does, runs one or two releases
-# (0.1 ns step) and sources the script after each. Times are held to 0.3 ns (two steps).
 
 package require tcltest
 namespace import ::tcltest::*
@@ -10,6 +8,8 @@ source [file join [file dirname [info script]] lib ngspice.tcl]
 
 set tol_ns 0.3
 
+# The deck declares the script's outputs as benches/decide.sp does, runs one or two releases
+# (0.1 ns step) and sources the script after each. Times are held to 0.3 ns (two steps).
 # releases: a list of {ts sgn}, ts "" to keep the case's own
 proc dm_run {name releases} {
     set case [file join $ng::root tests cases decide_$name.spice]

@@ -1,19 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # drift.test: residuals in noise units of benches/drift.tcl
 # ----------------------------------------------------------------------------------------------
-# drift_known: LSB 2.0, 2.5, 1.5 nA and sigma 12, 10, 14 nA at 27, -40, 85 C. Draws 1-3 with
-#   balance codes (100.2, 101.2, 99.7), (130.6, 130.6, 131.6), (90.4, 89.4, 90.4) at 27, -40, 85:
-#   codes 100, 131, 90; z at -40 C -0.3, 0.1, 0.15; drift at -40 C -0.25, 0, 0.25 (spread 0.25,
-#   1.0 LSB); at 85 C 0.053571, -0.107143, 0 (spread 0.081832, 0.763763 LSB). The nominal part
-#   (126.0, 126.4, 125.8) drifts -0.1 and 0.021429. Balance currents (b - 127.5) LSB at 27 C
-#   -54.6, 6.2, -74.2 nA: sigma_mm 41.922 nA, rho 3.494, half range 127.5 x 2.0 / 41.922 = 6.083;
-#   at -40 C -65.75, 7.75, -95.25 nA: 53.043 nA, rho 5.304.
-# drift_reordered: draws 1 and 3 exchanged: the same worst residuals.
-# drift_nine: draws 1-8 alike (z 0.1 at -40 C), draw 9 at -0.3: draw 9 counts for the worst of
-#   all draws but not for seeds 1-8.
-# The rest must fail: no noise run at 85 C, a garbled number, a missing or repeated figure, a
-# log that gave no figure, one draw only, a zero or nan sigma, a folder of no known name, and an
-# ngspice error in a log.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -42,6 +29,19 @@ proc run_script {case} {
 }
 
 # ---- known answers ---------------------------------------------------------------------------
+# drift_known: LSB 2.0, 2.5, 1.5 nA and sigma 12, 10, 14 nA at 27, -40, 85 C. Draws 1-3 with
+#   balance codes (100.2, 101.2, 99.7), (130.6, 130.6, 131.6), (90.4, 89.4, 90.4) at 27, -40, 85:
+#   codes 100, 131, 90; z at -40 C -0.3, 0.1, 0.15; drift at -40 C -0.25, 0, 0.25 (spread 0.25,
+#   1.0 LSB); at 85 C 0.053571, -0.107143, 0 (spread 0.081832, 0.763763 LSB). The nominal part
+#   (126.0, 126.4, 125.8) drifts -0.1 and 0.021429. Balance currents (b - 127.5) LSB at 27 C
+#   -54.6, 6.2, -74.2 nA: sigma_mm 41.922 nA, rho 3.494, half range 127.5 x 2.0 / 41.922 = 6.083;
+#   at -40 C -65.75, 7.75, -95.25 nA: 53.043 nA, rho 5.304.
+# drift_reordered: draws 1 and 3 exchanged: the same worst residuals.
+# drift_nine: draws 1-8 alike (z 0.1 at -40 C), draw 9 at -0.3: draw 9 counts for the worst of
+#   all draws but not for seeds 1-8.
+# The rest must fail: no noise run at 85 C, a garbled number, a missing or repeated figure, a
+# log that gave no figure, one draw only, a zero or nan sigma, a folder of no known name, and an
+# ngspice error in a log.
 
 test drift-1.1 {normal distribution} -body {
     lmap z {0 1 -1.96 0.385} {format %.5f [drift::phi $z]}

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # measure.test: layout/measure.tcl on hand-made layouts
 # ----------------------------------------------------------------------------------------------
-# Each case under tests/cases/measure_*.mag is a Magic cell in 0.005 um units whose answer follows
-# from its rectangles; the cases name the figures below.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -34,6 +32,8 @@ proc near {value expected tolerance} {
 }
 
 # ---- substrate-tie distance ----
+# Each case under tests/cases/measure_*.mag is a Magic cell in 0.005 um units whose answer follows
+# from its rectangles; the cases name the figures below.
 
 # N+ 0..2 x 0..1 um; one contact 10.07..10.23 x 0.42..0.58: hypot(10.07, 0.42) = 10.079
 test tie-one {farthest corner from a single contact} -body {

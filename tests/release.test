@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # release.test: benches/release_measure.ng on PWL stand-ins of the ring
 # ------------------------------------------------------------------------------------------------
-# Every node the script reads is a PWL source in tests/cases/release_*.spice, whose header gives
-# the answer. The deck declares the script's outputs as the wave and settle benches do, runs one
-# or two releases (0.1 ns step) and sources the script after each. Times are held to 0.3 ns.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -12,6 +9,9 @@ source [file join [file dirname [info script]] lib ngspice.tcl]
 set tol_ns 0.3
 set outputs {m_ok m_trel m_dvend m_unsettled m_tset m_tworst m_nedge m_nall m_tlast}
 
+# Every node the script reads is a PWL source in tests/cases/release_*.spice, whose header gives
+# the answer. The deck declares the script's outputs as the wave and settle benches do, runs one
+# or two releases (0.1 ns step) and sources the script after each. Times are held to 0.3 ns.
 # releases: a list of values of the parameter ts, "" to keep the case's own
 proc rm_run {name {releases {""}}} {
     set case [ng::path tests/cases/release_$name.spice]

@@ -1,13 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # rho.test: sigma_mm, rho and full scale of benches/rho.tcl
 # ----------------------------------------------------------------------------------------------
-# rho_known: ibal_na 2 + (-10, -5, 0, 5, 10) nA, sigma_i_na 2 nA. The sample deviation is
-#   sqrt(250/4) = 7.90569 nA (the population one 7.07107); the mean lies above zero, so code
-#   255's end is the nearer one.
-# rho_wide: ibal_na -5 + (-40, 0, 40, 20, -20) nA, sigma_i_na 6 nA: sigma_mm 31.6228 nA, rho
-#   5.27046; the mean lies below zero, so code 0's end is the nearer one, at 3.8896 sigma_mm, and
-#   full scale does not cover +-4 sigma_mm.
-# Figures are held to 1e-5 relative. The rest must fail with an error and print nothing.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -62,6 +55,13 @@ proc rho_misses {figures expected} {
 }
 
 # ---- known answers ---------------------------------------------------------------------------
+# rho_known: ibal_na 2 + (-10, -5, 0, 5, 10) nA, sigma_i_na 2 nA. The sample deviation is
+#   sqrt(250/4) = 7.90569 nA (the population one 7.07107); the mean lies above zero, so code
+#   255's end is the nearer one.
+# rho_wide: ibal_na -5 + (-40, 0, 40, 20, -20) nA, sigma_i_na 6 nA: sigma_mm 31.6228 nA, rho
+#   5.27046; the mean lies below zero, so code 0's end is the nearer one, at 3.8896 sigma_mm, and
+#   full scale does not cover +-4 sigma_mm.
+# Figures are held to 1e-5 relative. The rest must fail with an error and print nothing.
 
 test rho-1.1 {sample deviation, rho and full scale} -body {
     set figures [rho_figures rho_known "" --samples 5]

@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # startup_t90.test: benches/t90_measure.ng on stand-in ref and bias cells
 # ------------------------------------------------------------------------------------------------
-# Each case under tests/cases/startup_*.spice replaces ref and bias by PWL currents with known
-# 90 % crossings; the deck wires them to the benches' ammeters over resistor loads, runs the
-# benches' transient and sources the script. Times are held to 0.05 us and end values to 0.1 %.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -12,6 +9,9 @@ source [file join [file dirname [info script]] lib ngspice.tcl]
 set tol_us 0.05
 set rel_end 1e-3
 
+# Each case under tests/cases/startup_*.spice replaces ref and bias by PWL currents with known
+# 90 % crossings; the deck wires them to the benches' ammeters over resistor loads, runs the
+# benches' transient and sources the script. Times are held to 0.05 us and end values to 0.1 %.
 proc t90_deck {stub} {
     set script [ng::path benches/t90_measure.ng]
     return "* t90_measure test: [file tail $stub]

@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------------------------
 # supply.test: benches/supply_measure.ng on a stand-in supply load
 # ------------------------------------------------------------------------------------------------
-# The deck runs four 12 us transients as benches/supply.sp does, each with its own load current,
-# and sources the script after each. Currents are held to 1e-4 uA.
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
+# The deck runs four 12 us transients as benches/supply.sp does, each with its own load current,
+# and sources the script after each. Currents are held to 1e-4 uA.
 proc sm_run {case currents} {
     set stub [file join $ng::root tests cases supply_$case.spice]
     set script [ng::path benches/supply_measure.ng]

@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------------------------
 # top.test: benches/top_measure.ng on a PWL stand-in of bit
 # ------------------------------------------------------------------------------------------------
-# The deck runs the top bench's transient over each case of tests/cases/top_*.spice and sources
-# the script.
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
+# The deck runs the top bench's transient over each case of tests/cases/top_*.spice and sources
+# the script.
 proc tm_run {name} {
     set case [file join $ng::root tests cases top_$name.spice]
     set script [ng::path benches/top_measure.ng]

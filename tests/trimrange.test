@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------------------------
 # trimrange.test: benches/trimrange_measure.ng on PWL stand-ins of qa and qb
 # ------------------------------------------------------------------------------------------------
-# The deck declares the script's outputs as benches/trimrange.sp does, runs the release at code 0
-# (sel = 0) and at code 255 (sel = 1), and sources the script after each.
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
+# The deck declares the script's outputs as benches/trimrange.sp does, runs the release at code 0
+# (sel = 0) and at code 255 (sel = 1), and sources the script after each.
 proc tr_run {name} {
     set case [file join $ng::root tests cases trimrange_$name.spice]
     set script [ng::path benches/trimrange_measure.ng]

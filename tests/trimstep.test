@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------------------------
 # trimstep.test: benches/trimstep_measure.ng on hand-written DAC currents
 # ------------------------------------------------------------------------------------------------
-# Each case under tests/cases/trimstep_*.ng sets the eight DAC currents, the noise current and the
-# two flags; the deck sources it and then the script. Figures are held to 1e-6 of their unit.
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
+# Each case under tests/cases/trimstep_*.ng sets the eight DAC currents, the noise current and the
+# two flags; the deck sources it and then the script. Figures are held to 1e-6 of their unit.
 proc ts_run {name} {
     set case [file join $ng::root tests cases trimstep_$name.ng]
     set script [ng::path benches/trimstep_measure.ng]

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # ngspice.tcl: run a deck in ngspice and read its figures
 # ------------------------------------------------------------------------------------------------
-# Shared by the tcltest files that check the benches' measurement scripts.
 
 namespace eval ng {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
