@@ -12,7 +12,7 @@ ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch ring
 
-.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings clean
+.PHONY: all build layout measure layout-png plots plots-model test signoff check demo rho tracking attribution drift settle trimstep crossings clean
 
 all: build
 
@@ -42,6 +42,17 @@ layout-png: layout
 	@for cell in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds $$cell doc/layout_$$cell.png; \
 	done
+
+# datasheet plots, from the drift run's logs and the sign-off run's supply figures
+plots:
+	tclsh doc/plots.tcl drift $(DRIFT)/drift doc/plot_drift.png
+	tclsh doc/plots.tcl supply doc/supply_tt.txt doc/plot_supply.png
+	@echo "plots: the model's DAC and ones plots are made by make plots-model MODEL_PARAMS=DIR"
+
+# the model bench's parameter files, one a corner or draw
+plots-model:
+	@test -n "$(MODEL_PARAMS)" || { echo "plots-model: MODEL_PARAMS names no folder"; exit 1; }
+	tclsh doc/plots.tcl model $(MODEL_PARAMS) doc/plot_dac.png doc/plot_ones.png
 
 test:
 	tclsh tests/all.tcl
