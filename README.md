@@ -9,6 +9,9 @@ from a current whose temperature law is set against the ring's own offset law, s
 trim at 27 C moves little from -40 to 85 C. How little is measured by the drift run
 (`doc/runs/drift.md`); the model rows that judge it are not built yet.
 
+The datasheet, `doc/datasheet.md`, describes the design, its pins, operation and production trim,
+each block, the layout, and every figure with the run that made it.
+
 ## Block diagram
 
 ```
@@ -35,37 +38,38 @@ devices); every bench simulates their extraction, and the other blocks as schema
 
 ## Results
 
-From the sign-off run recorded in `doc/runs/signoff.md` (`.ci/run` on a clean clone of commit
-9d796bc, signoff 1.6c, ngspice-45). The ring and the latch are simulated from their extracted
-layouts, ref, bias, DAC and clkgen from their schematics. Corners: tt (1.2 V, 27 C), slow (ss,
+From the sign-off run recorded in `doc/runs/signoff.md`: `.ci/run` (`make check`) on a clean clone
+of commit 9d796bc of 2026-12-24, signoff 1.6c, ngspice-45. Corners: tt (1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, passives worst case), fast (ff, 1.32 V, 85 C, best case). The worst value is in bold.
+In the netlist column, "extracted" means the ring and the latch simulated from their extracted
+layouts with ref, bias, DAC and clkgen as schematics; "schematic" means schematic blocks only.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| Reference start-up, t90 from the ramp's start (`startup`) | <= 20 us | 5.06 | **11.08** | 4.34 | met |
-| Reference loop: gain margin (`refloop`) | >= 6 dB | 9.94 | **9.79** | 10.43 | met |
-| Bias current at typical (`bias`) | 0.99-1.01 uA | **1.0005** | - | - | met |
-| Bias current at every corner (`bias`) | 0.606-1.386 uA | 1.0005 | 0.7034 | **1.3305** | met |
-| Decision time, one LSB from balance (`decide`) | <= 400 ns | 220.9 | **234.4** | 212.8 | met |
-| Trim range, 40-run mismatch set (`trimrange`) | flipped in every run | - | 40 of 40 | 40 of 40 | met |
-| Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **7.59** | - | - | met |
-| Whole macro, 16 releases (`top`) | 16 good | 16 | 16 | 16 | met |
-| Ones fraction after trim; drift to -40 and 85 C; model agreement (model) | 45-55 %; 35-65 %; <= 1 LSB | | | | not built: pending |
-| Sequencer bench, reset test, flow slack and violations (logic) | 0 failures; >= 0 ns | | | | not built: pending |
+| row | limit | tt | slow | fast | netlist | status |
+|---|---|---|---|---|---|---|
+| Reference start-up, t90 from the ramp's start (`startup`) | <= 20 us | 5.06 | **11.08** | 4.34 | extracted | met |
+| Reference loop: gain margin (`refloop`) | >= 6 dB | 9.94 | **9.79** | 10.43 | schematic | met |
+| Bias current at typical (`bias`) | 0.99-1.01 uA | **1.0005** | - | - | extracted | met |
+| Bias current at every corner (`bias`) | 0.606-1.386 uA | 1.0005 | 0.7034 | **1.3305** | extracted | met |
+| Decision time, one LSB from balance (`decide`) | <= 400 ns | 220.9 | **234.4** | 212.8 | extracted | met |
+| Trim range, 40-run mismatch set (`trimrange`) | flipped in every run | - | 40 of 40 | 40 of 40 | extracted | met |
+| Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **7.59** | - | - | extracted | met |
+| Whole macro, 16 releases (`top`) | 16 good | 16 | 16 | 16 | extracted | met |
+| Ones fraction after trim; drift to -40 and 85 C; model agreement | 45-55 %; 35-65 %; <= 1 LSB | | | | model | not built: pending |
+| Sequencer bench, reset test, flow slack and violations | 0 failures; >= 0 ns | | | | logic | not built: pending |
 
 The project's own rows, from the same run:
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| Start-up from the held dead state (`startdead`) | <= 20 us | 0.031 | 0.041 | **0.050** | met |
-| Start-up leg's current in the dead state (`startdead`) | >= 0.5 uA | 4.46 | 4.16 | **2.41** | met |
-| Latch evaluate to ring reset (`clkgen`) | >= 5 ns | 10.21 | 12.66 | **7.53** | met |
-| clkgen and latch current at 1 MHz (`clkgen`) | <= 100 nA | **92.4** | - | - | met |
-| Split offset trimmed to balance, decision in 2 us (`wave`) | <= 400 ns | 219.7 | **233.0** | 212.4 | met |
-| Starver V_DS - V_DSsat at 1.08 V (`noise`) | >= 50 mV | 202.2 | **125.1** | 279.2 | met |
-| ibp sink V_DS - V_DSsat at 1.08 V (`noise`) | >= 0 mV | 272.9 | 314.7 | **240.0** | met |
-| Largest carry step over the noise, nominal (`trimstep`) | <= 0.2222 | 0.151 | **0.159** | 0.137 | met |
-| Largest carry step over the noise, 20 draws at tt (`trimstep`) | <= 0.2222 | **0.237** | - | - | missed in 2 draws: pending |
+| row | limit | tt | slow | fast | netlist | status |
+|---|---|---|---|---|---|---|
+| Start-up from the held dead state (`startdead`) | <= 20 us | 0.031 | 0.041 | **0.050** | extracted | met |
+| Start-up leg's current in the dead state (`startdead`) | >= 0.5 uA | 4.46 | 4.16 | **2.41** | extracted | met |
+| Latch evaluate to ring reset (`clkgen`) | >= 5 ns | 10.21 | 12.66 | **7.53** | extracted latch | met |
+| clkgen and latch current at 1 MHz (`clkgen`) | <= 100 nA | **92.4** | - | - | extracted latch | met |
+| Split offset trimmed to balance, decision in 2 us (`wave`) | <= 400 ns | 219.7 | **233.0** | 212.4 | extracted | met |
+| Starver V_DS - V_DSsat at 1.08 V (`noise`) | >= 50 mV | 202.2 | **125.1** | 279.2 | extracted | met |
+| ibp sink V_DS - V_DSsat at 1.08 V (`noise`) | >= 0 mV | 272.9 | 314.7 | **240.0** | extracted | met |
+| Largest carry step over the noise, nominal (`trimstep`) | <= 0.2222 | 0.151 | **0.159** | 0.137 | extracted | met |
+| Largest carry step over the noise, 20 draws at tt (`trimstep`) | <= 0.2222 | **0.237** | - | - | extracted | missed in 2 draws: pending |
 
 The drawn blocks pass alone: `signoff/latch.toml` and `signoff/ring.toml` end in SIGNOFF PASS (DRC,
 LVS, extraction, the block's own row and its planted layout fault).
@@ -94,6 +98,7 @@ met, each with its figure).
   /opt/pdk); Python 3 with the klayout module (`$PYTHON_EXE`) for the layout steps.
 - GNU make, patch and Tcl with tcltest (`.ci/run` installs make, patch and tcl from Debian's
   packages when they are missing).
+- gnuplot, for `make plots` only (Debian's gnuplot-nox); CI makes no plot.
 
 ## Two commands
 
@@ -113,6 +118,7 @@ which names the commit it ran on.
 | `make trimstep` | the DAC's carry steps over 20 draws at tt | `trimstep_tt.md` |
 | `make settle` | mismatch samples at their own balance +-1 LSB, 2 us releases | `settle.md` |
 | `make tracking` | a planted offset of 3 sigma_mm at -40, 27 and 85 C | `tracking_tt.md` |
+| `make plots` | the datasheet's plots from the drift run's logs and the sign-off record (`doc/plots.tcl`); `make plots-model MODEL_PARAMS=DIR` draws the model's DAC and ones fraction | `doc/plot_*.png` |
 
 ## Where things are
 
@@ -124,7 +130,9 @@ which names the commit it ran on.
 | `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows; `ring.toml` and `latch.toml` judge the drawn blocks alone |
 | `signoff/pending` | every row not met and every part not built yet |
 | `tests/` | the measurement scripts' tests (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/datasheet.md` | the datasheet |
 | `doc/design_review.rst` | every review finding (R1-R24) and the test or run that answers it |
 | `doc/notes/` | each design failure met, its cause and fix |
 | `doc/runs/` | the recorded runs |
 | `doc/layout_ring.png`, `doc/layout_latch.png` | the drawn blocks |
+| `doc/plots.tcl`, `doc/plot_*.png`, `doc/supply_tt.txt` | the datasheet's plots, their generator and the table typed from the sign-off record |
