@@ -160,7 +160,8 @@ test plots-model-2.7 {fails: a DAC whose LSB is not positive} -body {
 } -result 1
 
 test plots-main-1.1 {fails: an unknown plot} -body {
-    plots::main {other x y}
-} -result 2
+    set code [catch {exec tclsh [file join $root doc plots.tcl] other x y 2>@1} output]
+    list $code [regexp {^plots: usage} $output]
+} -result {1 1}
 
 cleanupTests
