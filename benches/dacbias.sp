@@ -1,6 +1,6 @@
 * dacbias: idac's temperature law at the corner's process
 * ----------------------------------------------------------------------------------------------
-* dacbias.sp: idac and idac x R_rppd at -40, 27, 85 C
+* dacbias.sp: idac and idac x R_rppd over temperature
 * ----------------------------------------------------------------------------------------------
 * Simulates the schematic ref and bias with MOS diodes as loads, one transient a temperature.
 * Prints idac_m40_ua, idac_27_ua, idac_85_ua, idac_r_rel_m40 and idac_r_rel_85 (idac x R_rppd

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------------------------
-# drift.tcl: trimmed residuals at -40 and 85 C in noise units
+# drift.tcl: trimmed residuals at both ends in noise units
 # ----------------------------------------------------------------------------------------------
 # Usage: tclsh benches/drift.tcl DRIFTDIR NOISEDIR
 

@@ -1,6 +1,6 @@
 * settle: mismatch samples trimmed to their own balance, released for 2 us (design review R2)
 * ----------------------------------------------------------------------------------------------
-* settle.sp: one draw at its balance +-1 LSB, 2 us releases
+* settle.sp: a draw at its own balance, 2 us releases
 * ----------------------------------------------------------------------------------------------
 * Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
 * draw; I_x is a bench current into tp. Prints iref_op_ua, settle_lsb_na, settle_bisection_steps,

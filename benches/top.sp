@@ -1,6 +1,6 @@
 * top: the whole Chalbit macro on transistors, from the supply ramp
 * ----------------------------------------------------------------------------------------------
-* top.sp: 16 releases at 1 MHz, codes 0 and 255 in turn
+* top.sp: 16 releases at 1 MHz, codes 0 and 255
 * ----------------------------------------------------------------------------------------------
 * Simulates cells/chalbit.spice (ring and latch extracted, the other blocks schematic) from a
 * 10 us supply ramp; clock and code pins through 1 kohm, bit into 5 fF. benches/top_measure.ng

@@ -1,6 +1,6 @@
 * wave: a part trimmed to balance whose two ring halves lean to opposite states (design review R2)
 * ----------------------------------------------------------------------------------------------
-* wave.sp: split starver offset, 2 us releases at balance +-1 LSB
+* wave.sp: split starver offset at balance, 2 us releases
 * ----------------------------------------------------------------------------------------------
 * Simulates the macro's blocks (ring and latch extracted, the others schematic) at one corner and
 * draw, with bench delvto offsets of dvw on the eight starvers, signs - + - + + - + - by stage:
