@@ -1,15 +1,7 @@
-# Chalbit: trimmed bistable-ring entropy source on IHP SG13G2.
-#   make demo    the whole macro at typical: 16 releases, bits and supply current
-#   make check   what CI runs: build, the measurement scripts' tests, then `signoff run` on
-#                every configuration in signoff/ (only SIGNOFF PASS is signed off)
-# Longer runs whose results are recorded under doc/runs/ (failures too):
-#   make rho       balance current over 20 mismatch samples at tt (rho = sigma_mm / sigma_noise)
-#   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
-#   make crossings each block's shortest benches at the six crossings of the ranges
-#   make attribution, drift, settle, trimstep   the runs of doc/runs/ of the same names
-#   make model-draws  the model bench over 40 draws at each corner (spread of z)
+# ----------------------------------------------------------------------------------------------
+# Makefile: Chalbit layouts, tests, sign-off and recorded runs
+# ----------------------------------------------------------------------------------------------
 
-PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
 MAGIC      ?= magic
@@ -20,14 +12,14 @@ ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch ring
 
-.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings model-draws clean
+.PHONY: all build layout measure layout-png plots plots-model test signoff check demo rho tracking attribution drift settle trimstep crossings model-draws clean
 
 all: build
 
-# The blocks are hand-written SPICE read as they are; the drawn blocks are written to build/gds/.
+# drawn blocks to build/gds/
 build: layout measure
 
-# One Magic script a drawn block; each run starts from an empty folder, so no stale cell is read.
+# Each Magic run starts from an empty folder, so that no stale cell is read.
 layout:
 	@for cell in $(LAYOUTS); do \
 	  rm -rf build/layout/$$cell build/gds/$$cell.gds; \
@@ -41,18 +33,28 @@ layout:
 	  $(PYTHON_EXE) layout/extblock.py build/gds/$$cell.gds || exit 1; \
 	done
 
-# Substrate-tie distance (LU.b) and wide-metal spaces of each drawn block, printed.
+# LU.b and wide-metal spaces
 measure: layout
 	@for cell in $(LAYOUTS); do tclsh layout/measure.tcl build/gds/$$cell.gds $$cell || exit 1; done
 
-# The committed pictures of the layouts (doc/layout_CELL.png), made again after a change.
+# committed layout pictures
 layout-png: layout
 	@for cell in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds $$cell doc/layout_$$cell.png; \
 	done
 
+# datasheet plots, from the drift run's logs and the sign-off run's supply figures
+plots:
+	tclsh doc/plots.tcl drift $(DRIFT)/drift doc/plot_drift.png
+	tclsh doc/plots.tcl supply doc/supply_tt.txt doc/plot_supply.png
+	@echo "plots: the model's DAC and ones plots are made by make plots-model MODEL_PARAMS=DIR"
+
+# the model bench's parameter files, one a corner or draw
+plots-model:
+	@test -n "$(MODEL_PARAMS)" || { echo "plots-model: MODEL_PARAMS names no folder"; exit 1; }
+	tclsh doc/plots.tcl model $(MODEL_PARAMS) doc/plot_dac.png doc/plot_ones.png
+
 test:
-	$(PYTHON) -m pytest -q tests
 	tclsh tests/all.tcl
 
 signoff:
@@ -63,34 +65,31 @@ signoff:
 
 check: build test signoff
 
-# demo: the summary line, then each release's bit from the run's log
+# 16 releases at tt
 demo:
 	$(SIGNOFF) sim signoff/chalbit.toml top --corner tt
 	@grep -E '^(release [0-9]+:|good_cycles|iavg16_ua)' build/signoff/chalbit.sim.top/spec/top/tt/run.log
 
-# rho at tt: balance over 20 mismatch samples and the noise bench, then benches/rho.py; the
-# record is doc/runs/rho_tt.md (updated by hand from the printed figures).
+# rho at tt; record doc/runs/rho_tt.md
 rho:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml noise --corner tt,slow,fast -j 3 | tee build/noise.log
 	$(SIGNOFF) sim signoff/chalbit.toml balance --corner tt --samples 20 -j 3 | tee build/balance_tt.log
-	$(PYTHON) benches/rho.py --balance build/signoff/chalbit.sim.balance/spec/balance \
+	tclsh benches/rho.tcl --balance build/signoff/chalbit.sim.balance/spec/balance \
 	  --noise build/signoff/chalbit.sim.noise/spec/noise --corner tt --samples 20 | tee build/rho_tt.log
 
+# planted offset at tt; record doc/runs/tracking_tt.md
 tracking:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml tracking --corner tt | tee build/tracking_tt.log
 
-# single-device plants of the four mismatch terms at -40, 27 and 85 C, tt and slow, three
-# processes a corner; record: doc/runs/attribution.md
+# single-device plants, three processes a corner; record doc/runs/attribution.md
 attribution:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml attribution --corner $(ATTRIBUTION_CORNERS) --at part=1,2,3 -j $(JOBS) | tee build/attribution_sim.log
 	tclsh benches/attribution.tcl build/signoff/chalbit.sim.attribution/spec/attribution | tee build/attribution.log
 
-# one draw's balance code at 27, -40 and 85 C: 20 draws at tt, seeds 1-8 at slow and fast (their
-# process and supply), the nominal part at each, and the noise at each corner and temperature;
-# record: doc/runs/drift.md
+# a single 27 C trim over mismatch draws; record doc/runs/drift.md
 DRIFT := build/drift
 drift:
 	rm -rf $(DRIFT) && mkdir -p $(DRIFT)/drift
@@ -104,24 +103,23 @@ drift:
 	cp -r build/signoff/chalbit.sim.drift/spec/drift/. $(DRIFT)/drift
 	tclsh benches/drift.tcl $(DRIFT)/drift $(DRIFT)/noise | tee $(DRIFT)/drift.log
 
-# mismatch samples at their own balance +-1 LSB, released for 2 us; record: doc/runs/settle.md
+# draws at their own balance +-1 LSB; record doc/runs/settle.md
 settle:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml settle --corner tt,slow --samples 10 -j $(JOBS) | tee build/settle.log
 
-# the DAC's carry steps over 20 draws at tt against the noise; record: doc/runs/trimstep_tt.md
+# carry steps over 20 draws at tt; record doc/runs/trimstep_tt.md
 trimstep:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml trimstep --corner tt --samples 20 -j $(JOBS) | tee build/trimstep_tt.log
 
-# the model bench over 40 draws at each corner; signoff prints each figure's range and sigma
-# (z_cold, z_hot among them); record: doc/runs/model_draws.md
+# 40 draws at each corner, z spread among the figures; record doc/runs/model_draws.md
 MODEL_JOBS ?= 6
 model-draws:
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chalbit.toml model --corner tt,slow,fast --samples 40 -j $(MODEL_JOBS) | tee build/model_draws.log
 
-# crossings: the record is doc/runs/crossings.md (updated by hand from build/crossings.log)
+# the six crossings; record doc/runs/crossings.md
 crossings:
 	mkdir -p build
 	$(SIGNOFF) run signoff/crossings/chalbit_crossings.toml --only spec -j 2 > build/crossings.log 2>&1; \
