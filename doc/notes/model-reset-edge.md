@@ -1,0 +1,13 @@
+# chalbit_model takes core_clk leaving x at reset for a release
+
+**Seen.** A bench that wires trim_seq's `core_clk` straight to chalbit_model's `clk` stops at the
+reset with "chalbit_model: released before a parameter file was loaded" (Icarus 13), although the
+file is loaded before the first real release.
+
+**Cause.** `core_clk` is x until `rst_n` falls and then goes to 0. Verilog counts x to 0 as a
+falling edge, and the model draws a bit on every `negedge clk`, so it sees a release at the reset
+itself, before the load and with the code possibly still unknown.
+
+**Fix.** The logic benches drive the model from a variable that starts at 0 and follows
+`core_clk === 1'b1`, so that only real releases reach it (`tb/tb_trim_seq.sv`). The model itself
+is unchanged.
