@@ -7,6 +7,9 @@
 #   make tracking  planted offset of about +/-3 sigma_mm at tt: balance code at -40, 27 and 85 C
 #   make crossings each block's shortest benches at the six crossings of the ranges
 #   make attribution, drift, settle, trimstep   the runs of doc/runs/ of the same names
+#   make sar-residual  trim_seq across one LSB of planted balance at the slow corner's LSB/sigma
+# While designing the sequencer:
+#   make logic, make flow   its self-checking bench and reset test, and its OpenROAD flow
 
 PYTHON     ?= /usr/bin/python3
 PYTHON_EXE ?= python3
@@ -19,7 +22,7 @@ ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch ring
 
-.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings clean
+.PHONY: all build layout measure layout-png test signoff check demo rho tracking attribution drift settle trimstep crossings logic flow sar-residual clean
 
 all: build
 
@@ -118,6 +121,20 @@ crossings:
 	mkdir -p build
 	$(SIGNOFF) run signoff/crossings/chalbit_crossings.toml --only spec -j 2 > build/crossings.log 2>&1; \
 	  rc=$$?; cat build/crossings.log; exit $$rc
+
+# trim_seq in Icarus (build/logic) and through the OpenROAD flow (build/flow)
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
+# 20 balances from 100.00 to 100.95 codes, 100 seeds each, two vvp processes; record:
+# doc/runs/sar_residual.md
+sar-residual:
+	mkdir -p build
+	tclsh benches/sar_residual.tcl build/sar_residual > build/sar_residual.log 2>&1; \
+	  rc=$$?; cat build/sar_residual.log; exit $$rc
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ layouts, ref, bias, DAC and clkgen from their schematics. Corners: tt (1.2 V, 27
 | Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **7.59** | - | - | met |
 | Whole macro, 16 releases (`top`) | 16 good | 16 | 16 | 16 | met |
 | Ones fraction after trim; drift to -40 and 85 C; model agreement (model) | 45-55 %; 35-65 %; <= 1 LSB | | | | not built: pending |
-| Sequencer bench, reset test, flow slack and violations (logic) | 0 failures; >= 0 ns | | | | not built: pending |
+| Sequencer bench, reset test, flow slack and violations (`logic`, `flow`; not yet in a sign-off run) | 0 failures; >= 0 ns | 0 failures, 0 unknown; 0 violations | 75.05 setup, 0.358 hold | 77.83 setup, 0.103 hold | met in `signoff sim` |
 
 The project's own rows, from the same run:
 
@@ -81,8 +81,8 @@ its mismatch 8.7 nA over 20 draws (rho 1.75, `doc/runs/rho_tt.md`), and the LSB 
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The last line of `signoff run
 signoff/chalbit.toml` is `SIGNOFF OPEN`: every locked row on transistors is met, and what is open
-stands in `signoff/pending` (the model, the sequencer and its flow, the planted faults that wait
-for them, the row trim_step_draws, the crossing cases and the architecture's budgets that are not
+stands in `signoff/pending` (the model and the planted fault that waits
+for it, the row trim_step_draws, the crossing cases and the architecture's budgets that are not
 met, each with its figure).
 
 ## What you need
@@ -92,6 +92,9 @@ met, each with its figure).
   project writes no check of its own for what it judges.
 - ngspice 45 with the kit's OSDI models, Magic, and the IHP SG13G2 kit under `$PDK_ROOT` (default
   /opt/pdk); Python 3 with the klayout module (`$PYTHON_EXE`) for the layout steps.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the trim sequencer's benches; Yosys, OpenROAD,
+  OpenSTA (`sta`) and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) for its
+  flow on the kit's sg13g2_stdcell.
 - GNU make, patch, Tcl and Python 3 with pytest (`.ci/run` installs make, patch, tcl and
   python3-pytest from Debian's packages when they are missing).
 
@@ -113,6 +116,7 @@ which names the commit it ran on.
 | `make trimstep` | the DAC's carry steps over 20 draws at tt | `trimstep_tt.md` |
 | `make settle` | mismatch samples at their own balance +-1 LSB, 2 us releases | `settle.md` |
 | `make tracking` | a planted offset of 3 sigma_mm at -40, 27 and 85 C | `tracking_tt.md` |
+| `make sar-residual` | trim_seq on planted balances across one LSB (0.05 LSB steps, 100 seeds each) at LSB = sigma_I/5: the share of trims outside 45-55 % | `sar_residual.md` |
 
 ## Where things are
 
@@ -120,6 +124,10 @@ which names the commit it ran on.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE, each size with its reason |
 | `layout/` | the Magic scripts of the drawn blocks, their measurements (LU.b, wide-metal spaces) and pictures |
+| `rtl/` | the trim sequencer `trim_seq.sv` (synthesisable SystemVerilog) |
+| `tb/` | its Icarus benches: `tb_trim_seq.sv` (self-checking, around the model), `tb_reset.sv` (reset test), `tb_sar_residual.sv` (the residual sweep) and their package |
+| `flow/` | the sequencer's OpenROAD flow: `config.mk`, `constraint.sdc`, the driver `flow.tcl` and the OpenSTA script `sta.tcl` |
+| `model/` | the real-number model `chalbit_model.sv` |
 | `benches/` | plain ngspice decks, each with its figures at the top, and the measurement scripts they source |
 | `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows; `ring.toml` and `latch.toml` judge the drawn blocks alone |
 | `signoff/pending` | every row not met and every part not built yet |
