@@ -12,7 +12,7 @@ ATTRIBUTION_CORNERS ?= tt,slow
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS    := latch ring
 
-.PHONY: all build layout measure layout-png plots plots-model test signoff check demo rho tracking attribution drift settle trimstep crossings model-draws clean
+.PHONY: all build layout measure layout-png plots plots-model test signoff check demo rho tracking attribution drift settle trimstep crossings model-draws logic flow sar-residual clean
 
 all: build
 
@@ -124,6 +124,20 @@ crossings:
 	mkdir -p build
 	$(SIGNOFF) run signoff/crossings/chalbit_crossings.toml --only spec -j 2 > build/crossings.log 2>&1; \
 	  rc=$$?; cat build/crossings.log; exit $$rc
+
+# trim_seq in Icarus (build/logic) and through the OpenROAD flow (build/flow)
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
+# 20 balances from 100.00 to 100.95 codes, 100 seeds each, two vvp processes; record:
+# doc/runs/sar_residual.md
+sar-residual:
+	mkdir -p build
+	tclsh benches/sar_residual.tcl build/sar_residual > build/sar_residual.log 2>&1; \
+	  rc=$$?; cat build/sar_residual.log; exit $$rc
 
 clean:
 	rm -rf build

@@ -55,7 +55,6 @@ layouts with ref, bias, DAC and clkgen as schematics; "schematic" means schemati
 | Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **7.59** | - | - | extracted | met |
 | Whole macro, 16 releases (`top`) | 16 good | 16 | 16 | 16 | extracted | met |
 | Ones fraction after trim; drift to -40 and 85 C; model agreement | 45-55 %; 35-65 %; <= 1 LSB | | | | model | not built: pending |
-| Sequencer bench, reset test, flow slack and violations | 0 failures; >= 0 ns | | | | logic | not built: pending |
 
 The project's own rows, from the same run:
 
@@ -85,8 +84,8 @@ its mismatch 8.7 nA over 20 draws (rho 1.75, `doc/runs/rho_tt.md`), and the LSB 
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The last line of `signoff run
 signoff/chalbit.toml` is `SIGNOFF OPEN`: every locked row on transistors is met, and what is open
-stands in `signoff/pending` (the model, the sequencer and its flow, the planted faults that wait
-for them, the row trim_step_draws, the crossing cases and the architecture's budgets that are not
+stands in `signoff/pending` (the model and the planted fault that waits
+for it, the row trim_step_draws, the crossing cases and the architecture's budgets that are not
 met, each with its figure).
 
 ## What you need
@@ -96,6 +95,9 @@ met, each with its figure).
   project writes no check of its own for what it judges.
 - ngspice 45 with the kit's OSDI models, Magic, and the IHP SG13G2 kit under `$PDK_ROOT` (default
   /opt/pdk); Python 3 with the klayout module (`$PYTHON_EXE`) for the layout steps.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model and the trim sequencer's benches; Yosys,
+  OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts under `$FLOW_HOME` (default
+  /opt/orfs/flow) for its flow on the kit's sg13g2_stdcell.
 - GNU make, patch and Tcl with tcltest (`.ci/run` installs make, patch and tcl from Debian's
   packages when they are missing).
 - gnuplot, for `make plots` only (Debian's gnuplot-nox); CI makes no plot.
@@ -119,6 +121,7 @@ which names the commit it ran on.
 | `make settle` | mismatch samples at their own balance +-1 LSB, 2 us releases | `settle.md` |
 | `make tracking` | a planted offset of 3 sigma_mm at -40, 27 and 85 C | `tracking_tt.md` |
 | `make plots` | the datasheet's plots from the drift run's logs and the sign-off record (`doc/plots.tcl`); `make plots-model MODEL_PARAMS=DIR` draws the model's DAC and ones fraction | `doc/plot_*.png` |
+| `make sar-residual` | trim_seq on planted balances across one LSB (0.05 LSB steps, 100 seeds each) at LSB = sigma_I/5: the share of trims outside 45-55 % | `sar_residual.md` |
 
 ## Where things are
 
@@ -126,6 +129,10 @@ which names the commit it ran on.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE, each size with its reason |
 | `layout/` | the Magic scripts of the drawn blocks, their measurements (LU.b, wide-metal spaces) and pictures |
+| `rtl/` | the trim sequencer `trim_seq.sv` (synthesisable SystemVerilog) |
+| `tb/` | its Icarus benches: `tb_trim_seq.sv` (self-checking, around the model), `tb_reset.sv` (reset test), `tb_sar_residual.sv` (the residual sweep) and their package |
+| `flow/` | the sequencer's OpenROAD flow: `config.mk`, `constraint.sdc`, the driver `flow.tcl` and the OpenSTA script `sta.tcl` |
+| `model/` | the real-number model `chalbit_model.sv` |
 | `benches/` | plain ngspice decks, each with its figures at the top, and the measurement scripts they source |
 | `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows; `ring.toml` and `latch.toml` judge the drawn blocks alone |
 | `signoff/pending` | every row not met and every part not built yet |
