@@ -85,12 +85,17 @@ module chalbit_model #(
     endfunction
 
     // one decision a release, valid after clk falls
+    // Only a fall from 1 is a release: clk leaving x for 0 at a reset is none.
     initial bit_out = 1'b0;
+    logic clk_high = 1'b0;
 
-    always @(negedge clk) begin
-        if (!loaded) $fatal(1, "chalbit_model: released before a parameter file was loaded");
-        if ($isunknown(code)) $fatal(1, "chalbit_model: code is unknown at a release");
-        bit_out <= (i_dac(code) - i_bal + sigma_i * normal()) > 0.0;
+    always @(clk) begin
+        if (clk === 1'b0 && clk_high) begin
+            if (!loaded) $fatal(1, "chalbit_model: released before a parameter file was loaded");
+            if ($isunknown(code)) $fatal(1, "chalbit_model: code is unknown at a release");
+            bit_out <= (i_dac(code) - i_bal + sigma_i * normal()) > 0.0;
+        end
+        clk_high = (clk === 1'b1);
     end
 
 endmodule

@@ -8,6 +8,7 @@ file is loaded before the first real release.
 falling edge, and the model draws a bit on every `negedge clk`, so it sees a release at the reset
 itself, before the load and with the code possibly still unknown.
 
-**Fix.** The logic benches drive the model from a variable that starts at 0 and follows
-`core_clk === 1'b1`, so that only real releases reach it (`tb/tb_trim_seq.sv`). The model itself
-is unchanged.
+**Fix.** The model draws a bit only when `clk` falls from 1, so a reset's x to 0 is no release.
+The logic benches also drive the model from a variable that starts at 0 and follows
+`core_clk === 1'b1` (`tb/tb_trim_seq.sv`). The model bench's runs before this fix drew one
+extra normal at the reset, which shifts their noise sequence by one draw and nothing else.
