@@ -56,7 +56,7 @@ The first review's sixteen findings and what answers each are listed below.
      - LSB sized against the noise over the pi mode's band; ``trimstep`` (row
        ``trim_step_dnl`` at every corner, ``trim_step_draws`` over 20 draws); the sequencer's
        final compare
-     - LSB = sigma_noise/6.8 at tt on the extracted ring's band noise, at most sigma_noise/5.6 at every corner and temperature (``make drift``, attempt 3); largest nominal carry step 0.151 / 0.159 / 0.137 sigma_noise (sign-off run). Over 20 draws 2 exceed 0.2222 (0.237, 0.229; signoff/pending). The sequencer is not built
+     - LSB = sigma_noise/6.8 at tt on the extracted ring's band noise, at most sigma_noise/5.6 at every corner and temperature (``make drift``, attempt 3); largest nominal carry step 0.151 / 0.159 / 0.137 sigma_noise (sign-off run). Over 20 draws 2 exceed 0.2222 (0.237, 0.229; signoff/pending). The sequencer's final compare counts 16384 releases each: ``make sar-residual`` at LSB = sigma_I/5 leaves 1 of 2000 trims outside 45-55 % (55.17 %, a search that ended one code off; doc/runs/sar_residual.md); the model bench prints LSB/sigma_I, 0.129 to 0.190 over 40 draws at each corner and temperature, and the carry DNL (``make model-draws``)
    * - R7
      - start-up leg current spends the fast-corner margin
      - ``bias`` at fast prints the leg's current and the margin 1.386/ibn
@@ -88,11 +88,11 @@ The first review's sixteen findings and what answers each are listed below.
    * - R13
      - CI time
      - ``.ci/run`` prints each bench's minutes and the time of ``make check``
-     - ``make check`` 797 s, ``.ci/run`` 13 min 17 s; the longest benches supply 6.4 min and top 5.2 min (sign-off run)
+     - ``make check`` 1413 s, ``.ci/run`` 23 min 33 s; the longest benches model 8.6 min (24 draws), supply 5.4 min and top 4.4 min, the faults check 462 s (sign-off run). One model draw takes about 2 min on one core at every corner (``make model-draws``)
    * - R14
      - model's code against the transistors' c + 1/2
-     - the agreement bench, with the model
-     - not run: the model is not built
+     - the agreement bench ``agree``: both sides as flip codes, the highest code deciding 0
+     - model 129, transistors 129: 0 LSB at tt (sign-off run)
    * - R15
      - eight samples see half the worst drift
      - replaced by R15 revised below
@@ -143,7 +143,7 @@ The findings of the review that followed the first circuit's measurements are li
      - a trimmed part's drift does not scale with its offset, so a tracking-error row says nothing
      - each draw's residual z = (c - b(T)) LSB(T)/sigma_I(T) at -40 and 85 C and its spread:
        ``make drift`` (``benches/drift.tcl``, its tests in ``tests/drift.test``)
-     - attempt 3 on the drawn ring: spread 0.097 / 0.081 sigma_noise at tt (20 draws), 0.072 / 0.048 at slow, 0.068 / 0.068 at fast (seeds 1-7); fast nominal and seed 8 void at ff, -40 C (doc/runs/drift.md)
+     - attempt 3 on the drawn ring: spread 0.097 / 0.081 sigma_noise at tt (20 draws), 0.072 / 0.048 at slow, 0.068 / 0.068 at fast (seeds 1-7); fast nominal and seed 8 void at ff, -40 C (doc/runs/drift.md). The model bench prints z for each draw, and the rows ``drift_spread_cold`` and ``drift_spread_hot`` hold its spread at tt to 0.1. ``make model-draws`` (40 draws a corner, doc/runs/model_draws.md): spread at -40 C 0.151 / 0.171 / 0.168 sigma_noise, two draws beyond 35-65 % at -40 C (signoff/pending, drift-40-draws)
    * - R17
      - a single 27 C trim left 9 to 96 % ones at the ends; device groups with different laws
      - ``make attribution`` (delvto, factuo, w and l planted on every device kind at tt and ss);
@@ -163,7 +163,7 @@ The findings of the review that followed the first circuit's measurements are li
      - the noise bench's point fell to a decided state at ss, 1.32 V, -40 C
      - the pi mode held at its metastable point (``benches/meta_hold.ng``), hold current and node
        spread printed, no figure otherwise; ``noise`` at every crossing
-     - the point held at every corner and temperature of ``make drift`` and at the six crossings (at ff, -40 C only with the 1e11-ohm node shunt); ``decide`` and ``drift`` still give no figure at ff, -40 C on the drawn ring (signoff/pending)
+     - the point held at every corner and temperature of ``make drift`` and at the six crossings (at ff, -40 C only with the 1e11-ohm node shunt); ``decide`` and ``drift`` still give no figure at ff, -40 C on the drawn ring (signoff/pending). The model bench holds the point at 27, -40 and 85 C at every corner (hold current within 4.2e-5 nA, nodes within 4.0 mV over the 119 draws that gave figures), with gmin 1e-11 S and direct iteration skipped; one fast draw of 40 gave no figure (``make model-draws``)
    * - R21
      - start-up benches loaded the reference with stand-ins
      - ``startup`` and ``startdead`` load the reference with bias, DAC and ring

@@ -6,8 +6,8 @@ NAND ring into one random bit, and whose 8-bit differential trim current DAC set
 to 50 +- 5 % after production trim, at a few microamps. It feeds the conditioner of a secure-boot and
 key-generation block. The DAC tilts every stage of the ring through a tilt unit beside its starver,
 from a current whose temperature law is set against the ring's own offset law, so that a single
-trim at 27 C moves little from -40 to 85 C. How little is measured by the drift run
-(`doc/runs/drift.md`); the model rows that judge it are not built yet.
+trim at 27 C moves little from -40 to 85 C. A real-number model takes its currents from block
+simulations of each corner and mismatch draw, and the trim sequencer `trim_seq` trims it.
 
 The datasheet, `doc/datasheet.md`, describes the design, its pins, operation and production trim,
 each block, the layout, and every figure with the run that made it.
@@ -39,10 +39,12 @@ devices); every bench simulates their extraction, and the other blocks as schema
 ## Results
 
 From the sign-off run recorded in `doc/runs/signoff.md`: `.ci/run` (`make check`) on a clean clone
-of commit 9d796bc of 2026-12-24, signoff 1.6c, ngspice-45. Corners: tt (1.2 V, 27 C), slow (ss,
+of commit 44a6348 of 2026-12-24, signoff 1.6c, ngspice-45, Icarus Verilog 13.0, OpenROAD 26Q2. Corners: tt (1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, passives worst case), fast (ff, 1.32 V, 85 C, best case). The worst value is in bold.
 In the netlist column, "extracted" means the ring and the latch simulated from their extracted
-layouts with ref, bias, DAC and clkgen as schematics; "schematic" means schematic blocks only.
+layouts with ref, bias, DAC and clkgen as schematics; "schematic" means schematic blocks only;
+"model" means the real-number model, with its currents simulated on the extracted core at the same
+corner and draw.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
@@ -54,7 +56,13 @@ layouts with ref, bias, DAC and clkgen as schematics; "schematic" means schemati
 | Trim range, 40-run mismatch set (`trimrange`) | flipped in every run | - | 40 of 40 | 40 of 40 | extracted | met |
 | Supply current at 1 MHz, worst of codes 0, c, c+1, 255 (`supply`) | <= 12 uA | **7.59** | - | - | extracted | met |
 | Whole macro, 16 releases (`top`) | 16 good | 16 | 16 | 16 | extracted | met |
-| Ones fraction after trim; drift to -40 and 85 C; model agreement | 45-55 %; 35-65 %; <= 1 LSB | | | | model | not built: pending |
+| Ones fraction after trim, 8 draws a corner (`model`) | 45-55 % | 47.14-51.43 | **46.78**-52.93 | 47.18-52.63 | model | met |
+| Ones fraction at -40 C after a 27 C trim, 8 draws (`model`) | 35-65 % | 48.12-56.38 | 45.10-**59.26** | 45.82-52.62 | model | met |
+| Ones fraction at 85 C after a 27 C trim, 8 draws (`model`) | 35-65 % | 47.84-54.95 | 48.13-51.95 | 46.96-**55.87** | model | met |
+| Stretch: 45-55 % at -40 and 85 C after a 27 C trim (`model`) | 45-55 % | 56.38 | 59.26 | 55.87 | model | missed in 2 of 24 draws each; gates nothing |
+| Model's flip code against the transistors' (`agree`) | <= 1 LSB | **0** (129, 129) | - | - | model and extracted | met |
+| Sequencer bench failures; unknown outputs after reset (`logic`) | 0; 0 | **0; 0** | - | - | RTL and model | met |
+| Sequencer routed at 10 MHz, 5 % derate: setup, hold slack; route violations (`flow`) | >= 0 ns; 0 | 0 violations | 75.05, 0.358 ns | 77.83, **0.103** ns | routed netlist | met |
 
 The project's own rows, from the same run:
 
@@ -69,6 +77,8 @@ The project's own rows, from the same run:
 | ibp sink V_DS - V_DSsat at 1.08 V (`noise`) | >= 0 mV | 272.9 | 314.7 | **240.0** | extracted | met |
 | Largest carry step over the noise, nominal (`trimstep`) | <= 0.2222 | 0.151 | **0.159** | 0.137 | extracted | met |
 | Largest carry step over the noise, 20 draws at tt (`trimstep`) | <= 0.2222 | **0.237** | - | - | extracted | missed in 2 draws: pending |
+| Spread of z at -40 C over 8 draws at tt (`model`) | <= 0.1 | **0.083** | - | - | model | met |
+| Spread of z at 85 C over 8 draws at tt (`model`) | <= 0.1 | **0.065** | - | - | model | met |
 
 The drawn blocks pass alone: `signoff/latch.toml` and `signoff/ring.toml` end in SIGNOFF PASS (DRC,
 LVS, extraction, the block's own row and its planted layout fault).
@@ -78,15 +88,17 @@ The drift of a single 27 C trim was measured on mismatch draws by `make drift` o
 85 C at tt, slow and fast (fast on seeds 1-7, seed 8 and the nominal run void), the spread over the
 draws is within 0.1 sigma_noise at every corner, and the nominal part misses its budget (0.079 and
 0.094 sigma_noise cold at tt and slow) because the drawn ring balances 2.3 codes off mid-code. The
-ring's noise current is 4.95 nA at tt (an estimate from `.noise` over the regenerating mode's band),
+model bench over 40 draws a corner (`make model-draws`, `doc/runs/model_draws.md`) trims every draw that gave a figure (119 of 120) to
+45-55 %, but draw 28 reads 67 to 70 % ones at -40 C at every corner and draw 36 66 to 68 % at tt and
+slow, and the spread of z at -40 C is 0.15 to 0.17 sigma_noise, over the budget of 0.1 (open in
+`signoff/pending`). The ring's noise current is 4.95 nA at tt (an estimate from `.noise` over the regenerating mode's band),
 its mismatch 8.7 nA over 20 draws (rho 1.75, `doc/runs/rho_tt.md`), and the LSB 0.73 nA
 (sigma_noise/6.8).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The last line of `signoff run
 signoff/chalbit.toml` is `SIGNOFF OPEN`: every locked row on transistors is met, and what is open
-stands in `signoff/pending` (the model and the planted fault that waits
-for it, the row trim_step_draws, the crossing cases and the architecture's budgets that are not
-met, each with its figure).
+stands in `signoff/pending` (the row trim_step_draws, the drift misses of the 40-draw model run,
+the crossing cases and the architecture's budgets that are not met, each with its figure).
 
 ## What you need
 
@@ -120,6 +132,7 @@ which names the commit it ran on.
 | `make trimstep` | the DAC's carry steps over 20 draws at tt | `trimstep_tt.md` |
 | `make settle` | mismatch samples at their own balance +-1 LSB, 2 us releases | `settle.md` |
 | `make tracking` | a planted offset of 3 sigma_mm at -40, 27 and 85 C | `tracking_tt.md` |
+| `make model-draws` | the model bench over 40 draws at each corner: ones fractions and the spread of z | `model_draws.md` |
 | `make plots` | the datasheet's plots from the drift run's logs and the sign-off record (`doc/plots.tcl`); `make plots-model MODEL_PARAMS=DIR` draws the model's DAC and ones fraction | `doc/plot_*.png` |
 | `make sar-residual` | trim_seq on planted balances across one LSB (0.05 LSB steps, 100 seeds each) at LSB = sigma_I/5: the share of trims outside 45-55 % | `sar_residual.md` |
 
@@ -132,7 +145,7 @@ which names the commit it ran on.
 | `rtl/` | the trim sequencer `trim_seq.sv` (synthesisable SystemVerilog) |
 | `tb/` | its Icarus benches: `tb_trim_seq.sv` (self-checking, around the model), `tb_reset.sv` (reset test), `tb_sar_residual.sv` (the residual sweep), `tb_trim_and_count.sv` (one trim, then a count at the trimmed code, parameter files by plusargs) and their package |
 | `flow/` | the sequencer's OpenROAD flow: `config.mk`, `constraint.sdc`, the driver `flow.tcl` and the OpenSTA script `sta.tcl` |
-| `model/` | the real-number model `chalbit_model.sv` |
+| `model/` | the real-number model `chalbit_model.sv` and `model_tb.sv`, the model bench's trim-and-count bench |
 | `benches/` | plain ngspice decks, each with its figures at the top, and the measurement scripts they source |
 | `signoff/chalbit.toml` | the sign-off configuration; `chalbit.limits.toml` is the locked copy of the specification's rows; `ring.toml` and `latch.toml` judge the drawn blocks alone |
 | `signoff/pending` | every row not met and every part not built yet |

@@ -76,7 +76,7 @@ the commit it ran on and its make target.
 
 | key | record | commit | make target | what it ran |
 |---|---|---|---|---|
-| S | `doc/runs/signoff.md` | 9d796bc | `make check` (by `.ci/run`) | `signoff run` on every configuration |
+| S | `doc/runs/signoff.md` | 44a6348 | `make check` (by `.ci/run`) | `signoff run` on every configuration |
 | D | `doc/runs/drift.md`, attempt 3 | 6391c74 | `make drift JOBS=3` | 20 draws at tt, seeds 1-8 at slow and fast, each at -40, 27, 85 C |
 | R | `doc/runs/rho_tt.md` | 6391c74 | `make rho` | balance over 20 draws at tt, noise at each corner |
 | T | `doc/runs/tracking_tt.md` | 6391c74 | `make tracking` | a planted 3 sigma_mm offset at -40, 27, 85 C |
@@ -84,9 +84,11 @@ the commit it ran on and its make target.
 | E | `doc/runs/settle.md` | 6391c74 | `make settle JOBS=2` | 10 draws at tt and slow at their own balance +-1 LSB |
 | X | `doc/runs/crossings.md` | 6391c74 | `make crossings` | the shortest benches at six crossings of the ranges |
 | A | `doc/runs/attribution.md`, section 5 | 6391c74 | `make attribution JOBS=3` | single-device plants at tt and slow |
+| G | `doc/runs/model_draws.md` | f73bf36 | `make model-draws MODEL_JOBS=5` | the model bench over 40 draws at each corner |
+| L | `doc/runs/sar_residual.md` | 9b46ea5 | `make sar-residual` | trim_seq on planted balances across one LSB |
 
-The cells of 6391c74 and 9d796bc differ in comments only, and 9d796bc adds a node shunt of 1e11 ohm
-to the whole-macro benches. All runs used signoff 1.6c and ngspice-45 with the simulator options
+The cells' netlists are the same from 6391c74 to 44a6348 (comments changed), and 9d796bc added a
+node shunt of 1e11 ohm to the whole-macro benches, after the runs on 6391c74. All runs used signoff 1.6c and ngspice-45 with the simulator options
 `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18`. Mismatch draws are signoff's fixed seeds:
 sample N runs at `.option seed=N` on the kit's mismatch libraries.
 
@@ -119,19 +121,21 @@ The locked rows and their figures are listed below. Every transistor figure is f
 | supply_current: worst of codes 0, c, c+1, 255 at 1 MHz | <= 12 uA | 7.59 | | | ring, latch extracted | met |
 | function_tt: good cycles of 16 at tt | 16 | 16 | | | ring, latch extracted | met |
 | function: good cycles of 16 at every corner | 16 | 16 | 16 | 16 | ring, latch extracted | met |
-| ones_after_trim, 8 draws a corner | 45-55 % | see the sign-off run | | | model | open |
-| temp_drift_cold: -40 C after a 27 C trim | 35-65 % | see the sign-off run | | | model | open |
-| temp_drift_hot: 85 C after a 27 C trim | 35-65 % | see the sign-off run | | | model | open |
-| stretch_drift_cold, stretch_drift_hot (printed, gate nothing) | 45-55 % | see the sign-off run | | | model | open |
-| model_agreement: model's flip code against the transistors' at tt | <= 1 LSB | see the sign-off run | | | model and ring, latch extracted | open |
-| logic_bench: failures of the sequencer's bench | 0 | see the sign-off run | | | logic | open |
-| logic_reset: outputs unknown after reset | 0 | see the sign-off run | | | logic | open |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (5 % derate) | >= 0 ns | see the sign-off run | | | routed logic | open |
-| flow_route_violations | 0 | see the sign-off run | | | routed logic | open |
+| ones_after_trim, 8 draws a corner | 45-55 % | 47.14 to 51.43 | 46.78 to 52.93 | 47.18 to 52.63 | model | met |
+| temp_drift_cold: -40 C after a 27 C trim, 8 draws | 35-65 % | 48.12 to 56.38 | 45.10 to 59.26 | 45.82 to 52.62 | model | met |
+| temp_drift_hot: 85 C after a 27 C trim, 8 draws | 35-65 % | 47.84 to 54.95 | 48.13 to 51.95 | 46.96 to 55.87 | model | met |
+| stretch_drift_cold, stretch_drift_hot (printed, gate nothing) | 45-55 % | 56.38 cold | 59.26 cold | 55.87 hot | model | missed in 2 of 24 draws each |
+| model_agreement: model's flip code against the transistors' at tt | <= 1 LSB | 0 (129 and 129) | | | model and ring, latch extracted | met |
+| logic_bench: failures of the sequencer's bench | 0 | 0 | | | RTL and model | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | RTL | met |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (5 % derate) | >= 0 ns | | 75.05 setup, 0.358 hold | 77.83 setup, 0.103 hold | routed netlist, Liberty corners | met |
+| flow_route_violations | 0 | 0 | | | routed layout | met |
 
 The trim_range row names the schematic ring and DAC, but its bench runs on the extracted ring,
-because the sign-off configuration holds the ring's layout. Run S ended in SIGNOFF OPEN for
-`signoff/chalbit.toml`, with 17 of 29 rows met and the other 12 in `signoff/pending`.
+because the sign-off configuration holds the ring's layout. The model rows give each corner's
+range over seeds 1-8 (their worst at slow sample 4, slow sample 6 and fast sample 8). Run S ended
+in SIGNOFF OPEN for `signoff/chalbit.toml`, with 30 of its 31 binding rows met and trim_step_draws
+in `signoff/pending`.
 
 ### 4.3 Rows of the project
 
@@ -149,6 +153,8 @@ a case of the design review. Every figure is from run S.
 | ibp_sink_margin at 1.08 V | >= 0 mV | 272.9 | 314.7 | 240.0 | ring, latch extracted | met |
 | trim_step_dnl: largest carry step over sigma_noise, 27 C | <= 0.2222 | 0.151 | 0.159 | 0.137 | ring, latch extracted | met |
 | trim_step_draws: the same over 20 draws at tt | <= 0.2222 | 0.237 (2 of 20 over) | | | ring, latch extracted | missed |
+| drift_spread_cold: spread of z at -40 C over 8 draws at tt | <= 0.1 | 0.083 | | | model | met |
+| drift_spread_hot: spread of z at 85 C over 8 draws at tt | <= 0.1 | 0.065 | | | model | met |
 | ring_decision (`signoff/ring.toml`): ring alone, one LSB from balance | <= 400 ns | met | met | met | ring extracted | met |
 | latch_bit_valid (`signoff/latch.toml`): bit within 10 % of its rail | <= 10 ns | met | met | met | latch extracted | met |
 
@@ -178,7 +184,7 @@ current against code is drawn in Figure 1.
 ![Supply current at the four codes of the supply bench](plot_supply.png)
 
 Figure 1. Mean supply current over ten cycles at 1 MHz at codes 0, c, c+1 and 255, tt (1.2 V, 27 C),
-nominal models, ring and latch extracted. Run S (`make check` on 9d796bc, supply bench). The four
+nominal models, ring and latch extracted. Run S (`make check` on 44a6348, supply bench). The four
 values are typed from record S into `doc/supply_tt.txt`, and the picture is made by `make plots`
 (`doc/plots.tcl`).
 
@@ -556,7 +562,7 @@ loads (kit `cparasitic`), and the reference keeps its four 0 V bench hooks.
 
 `make check`, which CI runs, builds the layouts, measures them, runs the measurement scripts' tests
 (`tclsh tests/all.tcl`) and then `signoff run` on every configuration in `signoff/`. Only `SIGNOFF
-PASS` on the last line of `signoff run` is signed off. In run S `make check` took 797 s. The corners
+PASS` on the last line of `signoff run` is signed off. In run S `make check` took 1413 s and `.ci/run` 23 min 33 s. The corners
 are tt, slow and fast (Section 4.1), and the whole-macro bench `top` passes at all three.
 
 ### 8.2 Crossings
@@ -623,9 +629,31 @@ The attribution of run A plants each mismatch term on one device of every kind. 
 and 85 C at tt). For this design the groups' sums give 1.55 to 1.92 times the draws' spread, outside
 the 20 % at which the attribution stands. Which term they overcount has not been found.
 
-The DAC's transfer, its DNL at every code and the ones fraction against code on the model are drawn
-by `make plots-model MODEL_PARAMS=DIR` from the model bench's parameter files. Those files are not
-in the runs recorded here, so these plots are not made yet.
+The model bench gives the same drift on the model (run G). Seeds 1-8, the draws of the locked rows,
+read 45.1 to 59.3 % ones at -40 C and 47.0 to 55.9 % at 85 C after a 27 C trim, at every corner,
+and their spread of z is within 0.1 sigma_noise at tt (the rows drift_spread_cold and
+drift_spread_hot), but 0.120 at -40 C at slow and 0.103 at 85 C at fast. Over 40 draws a corner the
+spread of z at -40 C is 0.151, 0.171 and 0.168 sigma_noise at tt, slow and fast, and two draws miss
+35-65 % at -40 C: draw 28 at every corner (70.4, 68.9 and 67.2 %) and draw 36 at tt and slow (65.7
+and 67.9 %). Draw 28 balances at code 129.7, near the nominal part, so this drift comes from device
+groups whose temperature laws differ from the DAC's, and no choice of the DAC's law removes it
+(Section 1). These misses stand in `signoff/pending` as `drift-40-draws`.
+
+The DAC's transfer and its DNL on the model are shown in Figure 5, and the ones fraction against
+code in Figure 6, both for the nominal part at tt.
+
+![DAC transfer and DNL on the model](plot_dac.png)
+
+Figure 5. I_dac(code) = I(tp) - I(tn) by superposition of the nine DAC currents, and its DNL, at 27,
+-40 and 85 C, tt (1.2 V), nominal models, ring and latch extracted. Parameter files of
+`signoff sim signoff/chalbit.toml model --corner tt --samples 0` on 44a6348, drawn by `make
+plots-model` (`doc/plots.tcl`). The nominal DNL is below 0.07 LSB; over draws it reaches 0.8 LSB
+at 127/128 (run G).
+
+![Ones fraction against code on the model](plot_ones.png)
+
+Figure 6. P(one) = Phi((I_dac(code) - I_bal)/sigma_I) of the model against code, same run as Figure
+5. sigma_I is an estimate from `.noise`.
 
 ### 8.5 Planted faults and measurement tests
 
@@ -638,8 +666,8 @@ The table lists them and what each must fail.
 | `ref_k_swapped.patch`, K on the wrong device of the pair | `chalbit.toml` | bias_typical | caught |
 | `ring_tie_dropped.patch`, the tie between nodes 2 and 6 not drawn | `ring.toml` | LVS | caught |
 | `latch_tracks_swapped.patch`, the right half on the left half's output tracks | `latch.toml` | LVS | caught |
-| `dac_law_ptat.patch`, idac mirrored from the PTAT leg alone at the same 0.25 uA | `chalbit.toml` | drift_spread_cold | see Section 8.4 |
-| `sar_decision_inverted.patch`, the SAR's keep decision inverted | `chalbit.toml` | logic_bench | see Section 8.7 |
+| `dac_law_ptat.patch`, idac mirrored from the PTAT leg alone at the same 0.25 uA | `chalbit.toml` | drift_spread_cold | caught (0.534) |
+| `sar_decision_inverted.patch`, the SAR's keep decision inverted | `chalbit.toml` | logic_bench | caught (32 failures) |
 
 Every measurement script that the project writes has tcltest cases under `tests/`, with inputs in
 `tests/cases/`: a signal of known answer, unequal values in both orders where a worst is picked, and
@@ -652,10 +680,10 @@ review's findings R1 to R24, the test or run that answers each and its result ar
 `doc/design_review.rst`. Its gist is as follows. The differential DAC (R1), the quiet DC nodes `tp`
 and `tn` (R3), the k to k+4 ties (R2), the start-up figures and benches (R4, R9, R21, R22), the
 band-limited noise (R18) and the held metastable point (R20) answer their findings and are met on
-the drawn ring. The drift's spread over draws meets its budget (R15 revised, R17, R24), but its
-nominal part does not. The DAC's off-side leakage (R11) is not met, the carry steps over draws (R6,
-R23) miss their row in two of 20 draws, and the model's agreement (R14) is not run because the
-model's rows are open.
+the drawn ring. The drift's spread over the locked rows' draws meets its budget at tt (R15 revised,
+R17, R24), but not over 40 draws a corner, and its nominal part does not. The DAC's off-side leakage
+(R11) is not met, and the carry steps over draws (R6, R23) miss their row in two of 20 draws. The
+model's flip code agrees with the transistors' exactly at tt (R14).
 
 The items below stand in `signoff/pending`, each with its figure.
 
@@ -675,6 +703,8 @@ The items below stand in `signoff/pending`, each with its figure.
 | crossing-nonoverlap-ff-1v32-m40c | 6.15 ns, met but below the locked corners' 7.6 ns |
 | crossing-leg-ff-1v08-85c | 0.90 uA, met but below the locked corners' 2.41 uA |
 | settle-slow-seed5 | no figure at slow sample 5; not looked into |
+| drift-40-draws | over 40 draws, draw 28 reads 67.2 to 70.4 % at -40 C at every corner and draw 36 65.7 and 67.9 % at tt and slow; spread of z at -40 C 0.15 to 0.17 sigma_noise against 0.1 (run G) |
+| model-fast-seed13 | fast draw 13 of run G gave no figure: an operating point at ff failed, fallback included |
 
 ### 8.7 Sequencer bench, reset test and flow
 
@@ -700,9 +730,9 @@ of 5 % (early 0.95, late 1.05). Its figures are given in the next table.
 | worst hold slack | 0.358 ns | 0.103 ns |
 | detailed-route violations | 0 | |
 
-The logic bench gave 0 failures and the reset test 0 unknown outputs. These figures are from
-`signoff sim signoff/chalbit.toml logic --corner tt` and `... flow --corner tt` on commit 9b46ea5.
-With the planted fault `sar_decision_inverted.patch`, the logic bench reports 32 failures.
+The logic bench gave 0 failures and the reset test 0 unknown outputs (run S, where the table's
+figures come from too). With the planted fault `sar_decision_inverted.patch` the logic bench
+reports 32 failures (run S).
 
 `make sar-residual` (record `doc/runs/sar_residual.md`, commit 9b46ea5) plants balances across one
 LSB in steps of 0.05 LSB at the slow corner's LSB = sigma_I/5, 100 trims a step, and judges each trim

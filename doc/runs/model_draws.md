@@ -51,8 +51,9 @@ every corner (70.4, 68.9 and 67.2 %) and draw 36 at tt and slow (65.7 and 67.9 %
 at code 129.7 at 27 C, near the nominal part, so its drift does not come from a large offset
 through the DAC's law; it is the part of the drift that the device groups of other temperature
 laws leave (Chalbit architecture, The technique). Over 40 draws the spread of z at -40 C is 0.15 to
-0.17 sigma_noise against the architecture's budget of 0.1; over seeds 1-8 it is within the budget
-at every corner and end (the row drift_spread_cold holds tt). Every z at 85 C lies within 35-65 %.
+0.17 sigma_noise against the architecture's budget of 0.1. Over seeds 1-8 it is within the budget
+at tt (0.083 and 0.065, the rows drift_spread_cold and drift_spread_hot), but 0.120 at -40 C at
+slow and 0.103 at 85 C at fast. Every draw lies within 35-65 % at 85 C.
 
 By superposition the step at 191/192 equals the step at 63/64 in the model, because both move bit 6
 against bits 0-5; the transistors' carry steps are measured by `trimstep` (doc/runs/trimstep_tt.md).
