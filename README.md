@@ -143,7 +143,7 @@ which names the commit it ran on.
 | `cells/` | one block a file, hand-written SPICE, each size with its reason |
 | `layout/` | the Magic scripts of the drawn blocks, their measurements (LU.b, wide-metal spaces) and pictures |
 | `rtl/` | the trim sequencer `trim_seq.sv` (synthesisable SystemVerilog) |
-| `tb/` | its Icarus benches: `tb_trim_seq.sv` (self-checking, around the model), `tb_reset.sv` (reset test), `tb_sar_residual.sv` (the residual sweep), `tb_trim_and_count.sv` (one trim, then a count at the trimmed code, parameter files by plusargs) and their package |
+| `tb/` | its Icarus benches: `tb_trim_seq.sv` (self-checking, around the model), `tb_reset.sv` (reset test) and `tb_sar_residual.sv` (the residual sweep), with their package; the model bench's trim-and-count bench is `model/model_tb.sv` |
 | `flow/` | the sequencer's OpenROAD flow: `config.mk`, `constraint.sdc`, the driver `flow.tcl` and the OpenSTA script `sta.tcl` |
 | `model/` | the real-number model `chalbit_model.sv` and `model_tb.sv`, the model bench's trim-and-count bench |
 | `benches/` | plain ngspice decks, each with its figures at the top, and the measurement scripts they source |
