@@ -13,7 +13,10 @@ whatever tilt is present until the ring settles in one state. Thermal noise in t
 choice random only while the tilt is small against it. The devices' mismatch gives every part a tilt
 of its own, several times the noise (rho = sigma_mm/sigma_noise = 1.75 at tt), so an 8-bit
 differential current DAC cancels it. A StrongARM latch samples the settled ring when the clock falls
-and holds the bit for a cycle.
+and holds the bit for a cycle. Successive bits are not independent. Each decision kicks `tp` and
+`tn`, whose gate capacitance carries part of the kick into the next release and tilts it against
+the last bit, so a one is more often followed by a zero than by a one. The model (Section 6.7)
+leaves this out, and an entropy estimate for the conditioner must not assume independent bits.
 
 The technique that sets the design apart is a tilt that tracks temperature. A single trim at 27 C
 cancels the part's balance current with a DAC current, and what is left at another temperature is
